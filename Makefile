@@ -1,0 +1,3 @@
+all: rtl
+
+include rtl/rtl.mk

@@ -1,0 +1,87 @@
+* culvet_core: subthreshold loop M1 to M7B with the TRIM1 and TRIM2 arrays
+* A group of equal devices is one kit instance with m and mult set alike, so the
+* group draws one mismatch value of the size that many parallel units would give.
+.subckt culvet_core T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 KB G VB VREF1 MID VREF2 VCCD VDD VSS
+
+* mirror, unit 1/2
+XM1 G G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; IA, four times the stack current, which lifts VREF1 at zero TC to about 0.29 V
+XM2 VB G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; IA/4 into M4/M6; 16 um2 keeps the ratio error near 3 %
+XM3 VREF2 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; fixed half of N = 1 at code 8
+XM3T0 D2_0 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; TRIM2 segments, 2, 4, 8 and 16 units
+XM3T1 D2_1 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+XM3T2 D2_2 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XM3T3 D2_3 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+
+* kick, on while culvet_startup holds KB low
+XKDP KD KB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kick driver, keeps the XMK gate off the sense node
+XKDN KD KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK G KD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; thick and long limits the kick to a few hundred nA
+XM2K KL G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; doubles the stack share during the kick, so VREF1 and VREF2 reach 0.8 together
+XSWK VB KB KL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* IA sink
+XM5 G VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; W/L 36 sets IA near 5 nA at tt and 27 C; same unit as M7A/M7B
+
+* thin diode, unit 0.42/8, in its own p-well with the body on VREF1
+XM4 VB VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 ; narrow and long lifts VREF1 at zero TC
+XM4T0 D1_0 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 ; TRIM1 segments set ln K4, the PTAT slope
+XM4T1 D1_1 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XM4T2 D1_2 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XM4T3 D1_3 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+
+* thick-oxide device, two L = 20 um in series for L = 40 um
+XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=2 mult=2 ; W/L sets the CTAT gap against the M4 PTAT term, TC near zero at code 8
+XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=2 mult=2
+
+* VREF2 diodes, same unit as M5 so that VGS7 tracks VREF1 at N = 1
+XM7A VREF2 VREF2 MID MID sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; own p-well, body on MID
+XM7B MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12
+
+* trim level shifters, VCCD codes to VDD selects
+XLS1_0 T1_0 S1_0 S1B_0 VCCD VDD VSS culvet_lvlshift
+XLS1_1 T1_1 S1_1 S1B_1 VCCD VDD VSS culvet_lvlshift
+XLS1_2 T1_2 S1_2 S1B_2 VCCD VDD VSS culvet_lvlshift
+XLS1_3 T1_3 S1_3 S1B_3 VCCD VDD VSS culvet_lvlshift
+XLS2_0 T2_0 S2_0 S2B_0 VCCD VDD VSS culvet_lvlshift
+XLS2_1 T2_1 S2_1 S2B_1 VCCD VDD VSS culvet_lvlshift
+XLS2_2 T2_2 S2_2 S2B_2 VCCD VDD VSS culvet_lvlshift
+XLS2_3 T2_3 S2_3 S2B_3 VCCD VDD VSS culvet_lvlshift
+
+* TRIM1 transmission gates, segment drain to VB
+XT1N_0 D1_0 S1_0 VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nA through the switch, so sized for leakage
+XT1P_0 D1_0 S1B_0 VB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1N_1 D1_1 S1_1 VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P_1 D1_1 S1B_1 VB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1N_2 D1_2 S1_2 VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P_2 D1_2 S1B_2 VB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1N_3 D1_3 S1_3 VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P_3 D1_3 S1B_3 VB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* TRIM2 transmission gates, segment drain to VREF2
+XT2N_0 D2_0 S2_0 VREF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P_0 D2_0 S2B_0 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2N_1 D2_1 S2_1 VREF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P_1 D2_1 S2B_1 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2N_2 D2_2 S2_2 VREF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P_2 D2_2 S2B_2 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2N_3 D2_3 S2_3 VREF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P_3 D2_3 S2B_3 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire
+CWG G VSS 30f
+CWVB VB VSS 15f
+CWVREF1 VREF1 VSS 15f
+CWVREF2 VREF2 VSS 10f
+CWMID MID VSS 8f
+CWS6 S6 VSS 3f
+CWKL KL VSS 2f
+CWKD KD VSS 1f
+CWD1_0 D1_0 VSS 1f
+CWD1_1 D1_1 VSS 1f
+CWD1_2 D1_2 VSS 2f
+CWD1_3 D1_3 VSS 3f
+CWD2_0 D2_0 VSS 1f
+CWD2_1 D2_1 VSS 1f
+CWD2_2 D2_2 VSS 2f
+CWD2_3 D2_3 VSS 3f
+.ends culvet_core

@@ -1,0 +1,29 @@
+* culvet_startup: kick control from a VREF1 sense, and loop_ok
+.subckt culvet_startup G VREF1 ARM DIS KB LOOP_OK VCCD VDD VSS
+
+* arming edge: ARM rises with VDD or when PD falls
+XCARM ARM K sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 80 fF lifts K well past the KB threshold
+XMDIS K DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disarm, long for low leakage at ff and 70 C
+XMLK K VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off-state keeper, pA
+
+* latch: while kicking, a copy of the kicked mirror current holds K high
+XMLA KX KB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLB K G KX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1/300 of the kick current sets the trip against XMS
+
+* VREF1 sense, discharges K once VREF1 is near final
+XMS K VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 ; W/L 64 clears K in a few us at 0.8 of VREF1
+
+* kick select at VDD level, and loop_ok to the VCCD domain
+XMI1P KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crossover current while K moves slowly
+XMI1N KB K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, puts the KB threshold near 0.5 V
+XMI2P OKB KB VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2N OKB KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI3P LOOP_OK OKB VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI3N LOOP_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire
+CWK K VSS 2f
+CWKX KX VSS 1f
+CWKB KB VSS 1f
+CWOKB OKB VSS 1f
+.ends culvet_startup
