@@ -1,43 +1,46 @@
-* culvet_boost: replica of the core at 16 times its width, joined to VREF1 and VREF2 while BEN is high
-.subckt culvet_boost REN BEN T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 KBR GR VREF1 VREF2 VREF1R REH REBH VCCD VDD VSS
+* culvet_boost: replica of the core at 32 times its width, joined to VREF1 and VREF2 while BEN is high
+.subckt culvet_boost REN BEN T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 KBR GR VDDR VREF1 VREF2 VREF1R REH REBH VCCD VDD VSS
 
 * enables
 XLSREN REN REH REBH VCCD VDD VSS culvet_lvlshift
 XLSBEN BEN BJH BJBH VCCD VDD VSS culvet_lvlshift
-XMHDR VDDR REBH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; header: the off replica's drain junctions would leak about 1 nA from a fixed n-well
+XMHDR VDDR REBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; header: the off replica's drain junctions would leak about 1 nA from a fixed n-well
 XMOFF GR REH VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror gate to the switched rail, never to VDD
 XMOFFVB VBR REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica nodes to ground while off, so it restarts from zero every time
 XMOFFR1 VREF1R REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOFFMID MIDR REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOFFR2 VREF2R REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mirror, 16 times each core group; m keeps the unit geometry, mult scales the mismatch as for that many copies
-XM1R GR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=512 mult=512
-XM2R VBR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
-XM3R VREF2R GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
-XM3RT0 D2R_0 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-XM3RT1 D2R_1 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
-XM3RT2 D2R_2 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
-XM3RT3 D2R_3 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
+* mirror, 32 times each core group; m keeps the unit geometry, mult scales the mismatch as for that many copies
+XM1R GR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1024 mult=1024
+XM2R VBR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
+XM3R VREF2R GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=512 mult=512
+XM3RT0 D2R_0 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
+XM3RT1 D2R_1 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
+XM3RT2 D2R_2 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
+XM3RT3 D2R_3 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=512 mult=512
 
 * kick copies
-XKDPR KDR KBR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 16 kick gates
+XKDPR KDR KBR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 32 kick chains
 XKDNR KDR KBR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKR GR KDR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XM2KR KLR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
+XMKR GR KDR SKR1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMKR2 SKR1 KDR SKR2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMKR3 SKR2 KDR SKR3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XMKR4 SKR3 KDR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+XM2KR KLR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=512 mult=512
 XSWKR VBR KBR KLR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 
 * loop devices
-XM5R GR VREF1R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
-XM4R VBR VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-XM4RT0 D1R_0 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-XM4RT1 D1R_1 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-XM4RT2 D1R_2 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
-XM4RT3 D1R_3 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-XM6RA VREF1R VBR S6R VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=32 mult=32
-XM6RB S6R VBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=32 mult=32
-XM7AR VREF2R VREF2R MIDR MIDR sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
-XM7BR MIDR MIDR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
+XM5R GR VREF1R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
+XM4R VBR VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512 mult=512
+XM4RT0 D1R_0 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+XM4RT1 D1R_1 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+XM4RT2 D1R_2 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
+XM4RT3 D1R_3 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512 mult=512
+XM6RA VREF1R VBR S6R VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=64 mult=64
+XM6RB S6R VBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=64 mult=64
+XM7AR VREF2R VREF2R MIDR MIDR sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
+XM7BR MIDR MIDR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
 
 * trim copies on the same codes
 XLS1_0 T1_0 S1_0 S1B_0 VCCD VDD VSS culvet_lvlshift
@@ -66,7 +69,7 @@ XT2N_3 D2R_3 S2_3 VREF2R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XT2P_3 D2R_3 S2B_3 VREF2R VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 
 * join switches
-XJ1N VREF1R BJH VREF1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 times IA with under 1 mV drop
+XJ1N VREF1R BJH VREF1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 times IA with under 1 mV drop
 XJ1P VREF1R BJBH VREF1 VDDR sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJ2N VREF2R BJH VREF2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XJ2P VREF2R BJBH VREF2 VDDR sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,22 +1,28 @@
 * culvet_core: subthreshold loop M1 to M7B with the TRIM1 and TRIM2 arrays
 * A group of equal devices is one kit instance with m and mult set alike, so the
 * group draws one mismatch value of the size that many parallel units would give.
-.subckt culvet_core T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 KB G VB VREF1 MID VREF2 VCCD VDD VSS
+.subckt culvet_core T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 PDH KB G VDDM VB VREF1 MID VREF2 VCCD VDD VSS
 
-* mirror, unit 1/2
-XM1 G G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; IA, four times the stack current, which lifts VREF1 at zero TC to about 0.29 V
-XM2 VB G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; IA/4 into M4/M6; 16 um2 keeps the ratio error near 3 %
-XM3 VREF2 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; fixed half of N = 1 at code 8
-XM3T0 D2_0 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; TRIM2 segments, 2, 4, 8 and 16 units
-XM3T1 D2_1 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-XM3T2 D2_2 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XM3T3 D2_3 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+* mirror header
+XMHC VDDM PDH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; caps the loop near 1 uA, which removes the second, high-current operating point; off in power-down
+
+* mirror, unit 1/2, sources on VDDM
+XM1 G G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; IA, four times the stack current, which lifts VREF1 at zero TC to about 0.29 V
+XM2 VB G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; IA/4 into M4/M6; 16 um2 keeps the ratio error near 3 %
+XM3 VREF2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; fixed half of N = 1 at code 8
+XM3T0 D2_0 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; TRIM2 segments, 2, 4, 8 and 16 units
+XM3T1 D2_1 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+XM3T2 D2_2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XM3T3 D2_3 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 
 * kick, on while culvet_startup holds KB low
 XKDP KD KB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kick driver, keeps the XMK gate off the sense node
 XKDN KD KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK G KD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; thick and long limits the kick to a few hundred nA
-XM2K KL G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; doubles the stack share during the kick, so VREF1 and VREF2 reach 0.8 together
+XMK G KD SK1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; four thick L = 20 um in series hold the kick near 100 nA, so the trip comes before a large overshoot
+XMK2 SK1 KD SK2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK3 SK2 KD SK3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK4 SK3 KD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2K KL G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; triples the stack share during the kick, so VREF1 keeps up with VREF2
 XSWK VB KB KL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * IA sink
@@ -69,6 +75,7 @@ XT2P_3 D2_3 S2B_3 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 
 * wire
 CWG G VSS 30f
+CWVDDM VDDM VSS 10f
 CWVB VB VSS 15f
 CWVREF1 VREF1 VSS 15f
 CWVREF2 VREF2 VSS 10f

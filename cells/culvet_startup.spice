@@ -1,5 +1,5 @@
 * culvet_startup: kick control from a VREF1 sense, and loop_ok
-.subckt culvet_startup G VREF1 ARM DIS KB LOOP_OK VCCD VDD VSS
+.subckt culvet_startup G VM VREF1 ARM DIS KB LOOP_OK VCCD VDD VSS
 
 * arming edge: ARM rises with VDD or when PD falls
 XCARM ARM K sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 80 fF lifts K well past the KB threshold
@@ -7,7 +7,8 @@ XMDIS K DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.
 XMLK K VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off-state keeper, pA
 
 * latch: while kicking, a copy of the kicked mirror current holds K high
-XMLA KX KB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VM is the mirror's own source rail, so the copy tracks the mirror even when its header limits the current.
+XMLA KX KB VM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLB K G KX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1/300 of the kick current sets the trip against XMS
 
 * VREF1 sense, discharges K once VREF1 is near final
