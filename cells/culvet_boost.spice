@@ -70,9 +70,9 @@ XT2P_3 D2R_3 S2B_3 VREF2R VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 
 * join switches
 XJ1N VREF1R BJH VREF1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 times IA with under 1 mV drop
-XJ1P VREF1R BJBH VREF1 VDDR sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJ1P VREF1R BJBH VREF1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; body on the fixed n-well: on the switched rail it would forward-bias to VREF1 while the replica is off
 XJ2N VREF2R BJH VREF2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJ2P VREF2R BJBH VREF2 VDDR sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJ2P VREF2R BJBH VREF2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire
 CWGR GR VSS 60f
