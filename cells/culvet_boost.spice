@@ -14,11 +14,11 @@ XMOFFR2 VREF2R REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 * mirror, 32 times each core group; m keeps the unit geometry, mult scales the mismatch as for that many copies
 XM1R GR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1024 mult=1024
 XM2R VBR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
-XM3R VREF2R GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=512 mult=512
-XM3RT0 D2R_0 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
-XM3RT1 D2R_1 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
-XM3RT2 D2R_2 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
-XM3RT3 D2R_3 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=512 mult=512
+XM3R VREF2R GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
+XM3RT0 D2R_0 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+XM3RT1 D2R_1 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
+XM3RT2 D2R_2 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128
+XM3RT3 D2R_3 GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=256 mult=256
 
 * kick copies
 XKDPR KDR KBR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 32 kick chains
@@ -39,8 +39,8 @@ XM4RT2 D1R_2 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0
 XM4RT3 D1R_3 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512 mult=512
 XM6RA VREF1R VBR S6R VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=64 mult=64
 XM6RB S6R VBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=64 mult=64
-XM7AR VREF2R VREF2R MIDR MIDR sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
-XM7BR MIDR MIDR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
+XM7AR VREF2R VREF2R MIDR MIDR sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
+XM7BR MIDR MIDR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
 
 * trim copies on the same codes
 XLS1_0 T1_0 S1_0 S1B_0 VCCD VDD VSS culvet_lvlshift

@@ -9,11 +9,11 @@ XMHC VDDM PDH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd
 * mirror, unit 1/2, sources on VDDM
 XM1 G G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; IA, four times the stack current, which lifts VREF1 at zero TC to about 0.29 V
 XM2 VB G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; IA/4 into M4/M6; 16 um2 keeps the ratio error near 3 %
-XM3 VREF2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; fixed half of N = 1 at code 8
-XM3T0 D2_0 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; TRIM2 segments, 2, 4, 8 and 16 units
-XM3T1 D2_1 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-XM3T2 D2_2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XM3T3 D2_3 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+XM3 VREF2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; fixed half of N = 0.5 at code 8, which keeps the most-current code under the limit
+XM3T0 D2_0 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; TRIM2 segments, 1, 2, 4 and 8 units
+XM3T1 D2_1 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XM3T2 D2_2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+XM3T3 D2_3 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
 * kick, on while culvet_startup holds KB low
 XKDP KD KB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kick driver, keeps the XMK gate off the sense node
@@ -39,9 +39,9 @@ XM4T3 D1_3 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218
 XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=2 mult=2 ; W/L sets the CTAT gap against the M4 PTAT term, TC near zero at code 8
 XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=2 mult=2
 
-* VREF2 diodes, same unit as M5 so that VGS7 tracks VREF1 at N = 1
-XM7A VREF2 VREF2 MID MID sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; own p-well, body on MID
-XM7B MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12
+* VREF2 diodes, same unit as M5 at half its width, so that VGS7 tracks VREF1 at N = 0.5
+XM7A VREF2 VREF2 MID MID sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 mult=6 ; own p-well, body on MID
+XM7B MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 mult=6
 
 * trim level shifters, VCCD codes to VDD selects
 XLS1_0 T1_0 S1_0 S1B_0 VCCD VDD VSS culvet_lvlshift
