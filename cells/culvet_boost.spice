@@ -31,14 +31,15 @@ XM2KR KLR GR VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 XSWKR VBR KBR KLR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 
 * loop devices
-XM5R GR VREF1R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
+XM5R X5R VREF1R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
+XM5CR GR VBR X5R VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
 XM4R VBR VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512 mult=512
 XM4RT0 D1R_0 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 XM4RT1 D1R_1 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
 XM4RT2 D1R_2 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
 XM4RT3 D1R_3 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512 mult=512
-XM6RA VREF1R VBR S6R VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=64 mult=64
-XM6RB S6R VBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=64 mult=64
+XM6RA VREF1R VBR S6R VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=64 mult=64
+XM6RB S6R VBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=64 mult=64
 XM7AR VREF2R VREF2R MIDR MIDR sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
 XM7BR MIDR MIDR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=192 mult=192
 
@@ -82,6 +83,7 @@ CWVREF1R VREF1R VSS 30f
 CWVREF2R VREF2R VSS 30f
 CWMIDR MIDR VSS 15f
 CWS6R S6R VSS 5f
+CWX5R X5R VSS 5f
 CWKLR KLR VSS 10f
 CWKDR KDR VSS 3f
 CWBJH BJH VSS 3f

@@ -26,7 +26,8 @@ XM2K KL G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XSWK VB KB KL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * IA sink
-XM5 G VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; W/L 36 sets IA near 5 nA at tt and 27 C; same unit as M7A/M7B
+XM5 X5 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; W/L 36 sets IA near 4 nA at tt and 27 C; same unit as M7A/M7B
+XM5C G VB X5 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; cascode on VB holds M5 near 0.3 V of drain voltage, so its DIBL no longer follows VDD
 
 * thin diode, unit 0.42/8, in its own p-well with the body on VREF1
 XM4 VB VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 ; narrow and long lifts VREF1 at zero TC
@@ -36,8 +37,8 @@ XM4T2 D1_2 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218
 XM4T3 D1_3 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 
 * thick-oxide device, two L = 20 um in series for L = 40 um
-XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=2 mult=2 ; W/L sets the CTAT gap against the M4 PTAT term, TC near zero at code 8
-XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=2 mult=2
+XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2 ; W/L sets the CTAT gap against the M4 PTAT term, TC near zero at code 8
+XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2
 
 * VREF2 diodes, same unit as M5 at half its width, so that VGS7 tracks VREF1 at N = 0.5
 XM7A VREF2 VREF2 MID MID sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 mult=6 ; own p-well, body on MID
@@ -81,6 +82,7 @@ CWVREF1 VREF1 VSS 15f
 CWVREF2 VREF2 VSS 10f
 CWMID MID VSS 8f
 CWS6 S6 VSS 3f
+CWX5 X5 VSS 2f
 CWKL KL VSS 2f
 CWKD KD VSS 1f
 CWD1_0 D1_0 VSS 1f

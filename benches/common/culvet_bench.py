@@ -1,0 +1,320 @@
+"""Deck writing, ngspice runs and the trim search of the Culvet command benches."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.settle import edges, first_rise, settle_time
+from measure.tc import box_tc_ppm
+from measure.trim import DEFAULT_CODE, best_code
+from measure.waveform import load_table
+
+ROOT = Path(__file__).resolve().parents[2]
+
+TEMPERATURES = np.arange(0.0, 71.0, 5.0)
+SEARCH_VDD = 1.8
+CODES = range(16)
+
+# Sweeps run nearest the default code first, so that ngspice breaks a tie
+# between two codes the same way as best_code.
+SEARCH_ORDER = sorted(CODES, key=lambda code: (abs(code - DEFAULT_CODE), code))
+
+# operating point checks
+# Besides the zero-current state, DC analyses of the loop have been seen to
+# land on a high-current solution with VREF1 at 0.7 to 1 V, hence the ceiling.
+LEAST_VREF1 = 0.15
+MOST_VREF1 = 0.45
+SWEEP_LEAST_CURRENT = 0.1e-9
+POINT_LEAST_CURRENT = 1e-9
+
+TRIM_PINS = {array: [f"t{array}_{bit}" for bit in range(4)] for array in (1, 2)}
+TRIM_LEVELS = [f"v({pin})" for array in (1, 2) for pin in TRIM_PINS[array]]
+SUPPLY_CURRENT = "i(vdd)"
+
+NODESET = ".nodeset v(vref1)=0.28 v(vref2)=0.58 v(xdut.g)=1.2 v(xdut.vb)=0.57 v(xdut.mid)=0.29"
+
+DUT = ("xdut pd ren ben t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 vref1 vref2 loop_ok vccd vdd 0"
+       " culvet_analog")
+
+LOADS = """\
+xcap1 vref1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcap2 vref2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xnext1 0 vref1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xnext2 0 vref2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"""
+
+# Lines that void an ngspice run. A failed operating point turns into a
+# transient one without an error, so that note counts as a failure too.
+NGSPICE_FAILURE = re.compile(
+    r"error|abort|fatal|timestep too small|singular|transient op|not available"
+    r"|no such vector|unknown|unable|could not|can't|cannot|not found",
+    re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A simulation or a measurement that gives no figure."""
+
+
+@dataclasses.dataclass
+class Corner:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    vccd: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls, environment=os.environ):
+        def text(name):
+            value = environment.get(f"SIGNOFF_{name}", "")
+            if not value:
+                raise BenchError(f"SIGNOFF_{name} is not set")
+            return value
+
+        def number(name):
+            try:
+                return float(text(name))
+            except ValueError:
+                raise BenchError(f"SIGNOFF_{name} = {text(name)!r} is not a number") from None
+
+        corner = cls(Path(text("DIR")), Path(text("HEADER")), Path(text("NETLIST")),
+                     number("VDD"), number("VCCD"), number("TEMP"))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        return corner
+
+
+# Deck text
+
+def code_bits(code):
+    """Bits of a trim code, bit 0 first."""
+    if code != int(code) or code not in CODES:
+        raise BenchError(f"trim code {code!r} is outside 0 to 15")
+    return [(int(code) >> bit) & 1 for bit in range(4)]
+
+
+def held_input(node, level):
+    """A fixed input behind the 1 kohm source impedance."""
+    return f"v{node} {node}_drive 0 {level:g}\nr{node} {node}_drive {node} 1k"
+
+
+def dc_circuit(vdd, vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE):
+    """The macro with fixed inputs, PD low and the replica off, for DC analyses."""
+    lines = [f"vdd vdd 0 {vdd:g}", f"vccd vccd 0 {vccd:g}"]
+    lines += [held_input(node, 0) for node in ("pd", "ren", "ben")]
+    for array, code in ((1, trim1), (2, trim2)):
+        lines += [held_input(pin, bit * vccd) for pin, bit in zip(TRIM_PINS[array], code_bits(code))]
+    return "\n".join(lines + [DUT, LOADS, NODESET])
+
+
+def deck(title, corner, body, control):
+    """A whole deck around the corner's header and netlist."""
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'cells' / 'culvet_analog.spice'}",
+        f".temp {corner.temp:g}",
+        body,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def set_trim(array, code, vccd):
+    return [f"alter vt{array}_{bit} dc={level * vccd:g}" for bit, level in enumerate(code_bits(code))]
+
+
+def sweep_file(array, code):
+    return f"trim{array}_{code:02d}.txt"
+
+
+def search_control(vccd, arrays=(1, 2), keep=()):
+    """Control lines of the trim search, one temperature sweep for each code.
+
+    TRIM1 is searched with TRIM2 at the default code, then TRIM2 at the best
+    TRIM1 code. The run can't wait for Python in between, so ngspice ranks the
+    sweeps itself by the spread of the output over its mean, and leaves each
+    array at its winner. Every sweep records the code that it ran with, and
+    read_search holds the carried code to best_code.
+    """
+    columns = " ".join(["v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
+    lines = [f"save {' '.join(dict.fromkeys(columns.split() + list(keep)))}"]
+    for array, output in zip(arrays, ("vref1", "vref2")):
+        lines += ["setplot const", f"let spread{array} = 1e30",
+                  *(f"let pick{array}_{bit} = 0" for bit in range(4))]
+        for code in SEARCH_ORDER:
+            lines += ["", *set_trim(array, code, vccd),
+                      f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}",
+                      f"wrdata {sweep_file(array, code)} {columns}",
+                      f"let spread = (vecmax(v({output})) - vecmin(v({output}))) / mean(v({output}))",
+                      f"if spread < const.spread{array}",
+                      f"  let const.spread{array} = spread",
+                      *(f"  let const.pick{array}_{bit} = {level * vccd:g}"
+                        for bit, level in enumerate(code_bits(code))),
+                      "end"]
+        lines += [""] + [f"alter vt{array}_{bit} dc=$&const.pick{array}_{bit}" for bit in range(4)]
+    return "\n".join(lines)
+
+
+# ngspice
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder and return its log."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                              stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text(errors="replace")
+    if done.returncode:
+        raise BenchError(f"{log}: ngspice exited with {done.returncode}")
+    for line in printed.splitlines():
+        if NGSPICE_FAILURE.search(line):
+            raise BenchError(f"{log}: {line.strip()}")
+    return printed
+
+
+def table(path, names):
+    try:
+        return load_table(path, names)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+# Checks on results
+
+def trim_code(columns, array, vccd):
+    """The code that an array's pins held in every row of a table."""
+    levels = np.array([columns[f"v({pin})"] for pin in TRIM_PINS[array]])
+    if np.any((levels > 0.3 * vccd) & (levels < 0.7 * vccd)):
+        raise BenchError(f"TRIM{array} pins sit between logic levels")
+    codes = ((levels >= 0.7 * vccd).astype(int) * (1 << np.arange(4))[:, None]).sum(axis=0)
+    if np.any(codes != codes[0]):
+        raise BenchError(f"TRIM{array} code changed within one analysis")
+    return int(codes[0])
+
+
+def check_running(current, vref1, least_current, where):
+    """Fail unless every point sits at the working operating point of the loop."""
+    current = np.atleast_1d(np.asarray(current, dtype=float))
+    vref1 = np.atleast_1d(np.asarray(vref1, dtype=float))
+    if np.any(current <= least_current) or np.any(vref1 <= LEAST_VREF1):
+        raise BenchError(f"{where}: the loop is in its zero-current state (supply current down to "
+                         f"{current.min() * 1e9:.3g} nA, VREF1 down to {vref1.min() * 1e3:.1f} mV)")
+    if np.any(vref1 >= MOST_VREF1):
+        raise BenchError(f"{where}: the loop is in its high-current state (VREF1 up to "
+                         f"{vref1.max() * 1e3:.1f} mV, supply current up to {current.max() * 1e6:.3g} uA)")
+
+
+@dataclasses.dataclass
+class Search:
+    code: int
+    tc_ppm: dict
+
+
+def read_search(folder, array, output, vccd, other_code):
+    """Box-method TC of one output for every code of one array, and the best code."""
+    other = 3 - array
+    figures = {}
+    for code in CODES:
+        path = Path(folder) / sweep_file(array, code)
+        columns = table(path, ["temp-sweep", "v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
+        if len(columns["temp-sweep"]) != len(TEMPERATURES) or not np.allclose(columns["temp-sweep"], TEMPERATURES):
+            raise BenchError(f"{path}: the sweep does not cover 0 to 70 C in 5 C steps")
+        if trim_code(columns, array, vccd) != code:
+            raise BenchError(f"{path}: TRIM{array} is {trim_code(columns, array, vccd)}, not {code}")
+        if trim_code(columns, other, vccd) != other_code:
+            raise BenchError(f"{path}: TRIM{other} is {trim_code(columns, other, vccd)}, not {other_code}")
+        check_running(-columns[SUPPLY_CURRENT], columns["v(vref1)"], SWEEP_LEAST_CURRENT, path.name)
+        try:
+            figures[code] = box_tc_ppm(columns["temp-sweep"], columns[f"v({output})"])
+        except ValueError as error:
+            raise BenchError(f"{path}: {error}") from None
+    return Search(best_code(figures), figures)
+
+
+def trim_search(corner, name, title, extra_control="", keep=(), arrays=(1, 2)):
+    """Run the search at 1.8 V and any later analyses of the same deck, and read the search back."""
+    body = dc_circuit(SEARCH_VDD, corner.vccd)
+    control = search_control(corner.vccd, arrays, keep)
+    if extra_control:
+        control += "\n\n" + extra_control
+    run(corner, name, deck(title, corner, body, control))
+
+    first = read_search(corner.folder, 1, "vref1", corner.vccd, DEFAULT_CODE)
+    second = read_search(corner.folder, 2, "vref2", corner.vccd, first.code) if 2 in arrays else None
+    return first, second
+
+
+# Wake-up
+
+def offset_pct(joined, alone):
+    """Change of an output when the replica is joined, in % of its value without."""
+    if not alone > 0:
+        raise BenchError(f"output {alone:g} V without the replica is not positive")
+    return 100 * (joined / alone - 1)
+
+
+def wakeup_figures(columns, final1, final2, vccd):
+    """Wake-up figures of a transient with the sequencer, times in us."""
+    t = columns["time"]
+    low, high = 0.3 * vccd, 0.7 * vccd
+    try:
+        falls = [time for time, direction in edges(t, columns["v(pd)"], t[0], low, high) if direction < 0]
+        if not falls:
+            raise BenchError("PD never falls")
+        pd_fall = falls[0]
+
+        # A d_cosim model that can't load its .vvp leaves every output at 0
+        # without an error, while a running sequencer resets T1Q_3 high.
+        if np.interp(pd_fall / 2, t, columns["v(t1_3)"]) < high:
+            raise BenchError("T1Q_3 is low while PD is high, so the sequencer is not running")
+
+        settled = []
+        for name, final in (("v(vref1)", final1), ("v(vref2)", final2)):
+            try:
+                settled.append(settle_time(t, columns[name], pd_fall, 0.01, final))
+            except ValueError as error:
+                raise BenchError(f"{name} against the DC value {final * 1e3:.2f} mV: {error}") from None
+        ready = first_rise(t, columns["v(vref_rdy)"], pd_fall, low, high)
+        ready_edges = edges(t, columns["v(vref_rdy)"], pd_fall, low, high)
+        boost = first_rise(t, columns["v(ben)"], pd_fall, low, high)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+    return {
+        "wakeup_us": (max(*settled, ready) - pd_fall) * 1e6,
+        "rdy_margin_us": (ready - max(settled)) * 1e6,
+        "rdy_edges": len(ready_edges),
+        "vref1_at_boost_pct": 100 * np.interp(boost, t, columns["v(vref1)"]) / final1,
+    }
+
+
+# Output
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    """Run a bench's measure() and turn any failure into a message and exit status 1."""
+    try:
+        report(measure(Corner.from_environment()))
+    except BenchError as error:
+        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,117 @@
+"""Wake-up of the macro with the sequencer in d_cosim, at the best trim codes of the corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.common import culvet_bench as bench  # noqa: E402
+
+PD_FALL = 20e-6
+CLK_PERIOD = 30.518e-6
+EDGE = 20e-9
+SHORTEST_RUN = 1.0e-3
+LONGEST_RUN = 1.5e-3
+AFTER_READY = 150e-6
+
+DC_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS, "v(ren)", "v(ben)"]
+WAVES = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(pd)", "v(ben)", "v(t1_3)"]
+
+SEQUENCER = """\
+.include {root}/benches/common/seq.inc
+.model culvet_seq_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1n
+xseq vccd 0 pd clk trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
++ loop_ok vref_rdy ben ren t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 culvet_seq_ana vccd={vccd:g}
+crdy vref_rdy 0 20f"""
+
+
+def operating_points(corner):
+    """Control lines for the DC points at the corner supply, replica off and then joined."""
+    columns = " ".join(DC_COLUMNS)
+    return "\n".join([
+        f"alter vdd dc={corner.vdd:g}",
+        "op",
+        f"wrdata alone.txt {columns}",
+        f"alter vren dc={corner.vccd:g}",
+        f"alter vben dc={corner.vccd:g}",
+        "op",
+        f"wrdata joined.txt {columns}",
+    ])
+
+
+def read_point(corner, name, codes, replica):
+    path = corner.folder / name
+    values = bench.table(path, DC_COLUMNS)
+    found = (bench.trim_code(values, 1, corner.vccd), bench.trim_code(values, 2, corner.vccd))
+    if found != codes:
+        raise bench.BenchError(f"{path}: codes {found} are not the best codes {codes}")
+    for pin in ("v(ren)", "v(ben)"):
+        if (values[pin][0] > 0.5 * corner.vccd) != replica:
+            raise bench.BenchError(f"{path}: {pin} is at {values[pin][0]:.3g} V")
+    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name)
+    return values["v(vref1)"][0], values["v(vref2)"][0]
+
+
+def transient(corner, codes):
+    vvp = bench.ROOT / "build" / "rtl" / "culvet_seq.vvp"
+    if not vvp.is_file():
+        raise bench.BenchError(f"{vvp}: no such file (make rtl)")
+
+    # sources
+    high = corner.vccd
+    lines = [
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"vccd vccd 0 {corner.vccd:g}",
+        f"vpd pd_drive 0 pwl(0 {high:g} {PD_FALL:g} {high:g} {PD_FALL + EDGE:g} 0)",
+        "rpd pd_drive pd 1k",
+        f"vclk clk_drive 0 pulse(0 {high:g} 10u {EDGE:g} {EDGE:g} {CLK_PERIOD / 2 - EDGE:g} {CLK_PERIOD:g})",
+        "rclk clk_drive clk 1k",
+    ]
+    for array, code in zip((1, 2), codes):
+        lines += [bench.held_input(f"trim{array}_{bit}", level * high)
+                  for bit, level in enumerate(bench.code_bits(code))]
+    lines += [SEQUENCER.format(root=bench.ROOT, vvp=vvp, vccd=corner.vccd), bench.DUT, bench.LOADS]
+
+    # The run pauses when VREF_RDY rises, then goes on to 150 us after the rise
+    # or to 1 ms, whichever is later. Without a rise it ends at 1.5 ms.
+    control = "\n".join([
+        f"save {' '.join(WAVES)}",
+        f"stop when v(vref_rdy) > {0.7 * high:g}",
+        f"tran 0.5u {LONGEST_RUN:g}",
+        "let paused = time[length(time) - 1]",
+        f"if paused < {LONGEST_RUN:g}",
+        "  delete all",
+        f"  let finish = paused + {AFTER_READY:g}",
+        f"  if finish < {SHORTEST_RUN:g}",
+        f"    let finish = {SHORTEST_RUN:g}",
+        "  end",
+        "  stop when time > $&finish",
+        "  resume",
+        "end",
+        f"wrdata wakeup.txt {' '.join(WAVES)}",
+    ])
+    bench.run(corner, "wakeup_tran", bench.deck("Culvet wake-up with the sequencer", corner, "\n".join(lines), control))
+    return bench.table(corner.folder / "wakeup.txt", ["time", *WAVES])
+
+
+def measure(corner):
+    first, second = bench.trim_search(corner, "wakeup_dc", "Culvet wake-up trim search and DC points",
+                                      extra_control=operating_points(corner), keep=DC_COLUMNS)
+    codes = (first.code, second.code)
+
+    # replica against the core alone
+    alone = read_point(corner, "alone.txt", codes, replica=False)
+    joined = read_point(corner, "joined.txt", codes, replica=True)
+    figures = {
+        "boost_offset1_pct": bench.offset_pct(joined[0], alone[0]),
+        "boost_offset2_pct": bench.offset_pct(joined[1], alone[1]),
+        "vref1_final_mv": alone[0] * 1e3,
+        "vref2_final_mv": alone[1] * 1e3,
+    }
+
+    waves = transient(corner, codes)
+    return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd)
+
+
+if __name__ == "__main__":
+    bench.main(measure)

@@ -1,0 +1,286 @@
+"""Known-answer tests for the shared code of the command benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.common import culvet_bench as bench
+from benches.common.culvet_bench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+VCCD = 1.8
+US = 1e-6
+
+
+def write_table(path, columns):
+    """Write columns the way wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + " ".join(f"{name:<20}" for name in names)]
+    lines += [" " + " ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def trim_columns(code1, code2, rows):
+    columns = {}
+    for array, code in ((1, code1), (2, code2)):
+        for bit, level in enumerate(bench.code_bits(code)):
+            columns[f"v(t{array}_{bit})"] = np.full(rows, level * VCCD)
+    return columns
+
+
+def write_search(folder, array, slope_ppm, other_code, current=5e-9):
+    """Temperature sweeps whose output has the TC slope_ppm(code), centred on 35 C."""
+    temp = bench.TEMPERATURES
+    for code in bench.CODES:
+        ramp = 1 + slope_ppm(code) * 1e-6 * (temp - 35)
+        codes = (code, other_code) if array == 1 else (other_code, code)
+        columns = {"temp-sweep": temp, "v(vref1)": 0.28 * ramp, "v(vref2)": 0.58 * ramp,
+                   "i(vdd)": np.full(len(temp), -current)}
+        write_table(Path(folder) / bench.sweep_file(array, code), columns | trim_columns(*codes, len(temp)))
+
+
+# Trim codes
+
+def test_code_bits_bit_zero_first():
+    assert bench.code_bits(8) == [0, 0, 0, 1]
+    assert bench.code_bits(5) == [1, 0, 1, 0]
+    with pytest.raises(BenchError, match="outside"):
+        bench.code_bits(16)
+
+
+def test_trim_code_from_levels():
+    columns = trim_columns(13, 6, 3)
+    assert bench.trim_code(columns, 1, VCCD) == 13
+    assert bench.trim_code(columns, 2, VCCD) == 6
+
+
+def test_trim_code_rejects_middle_level():
+    columns = trim_columns(8, 8, 3)
+    columns["v(t1_2)"][1] = 0.5 * VCCD
+    with pytest.raises(BenchError, match="between logic levels"):
+        bench.trim_code(columns, 1, VCCD)
+
+
+def test_trim_code_rejects_change_within_table():
+    columns = trim_columns(8, 8, 3)
+    columns["v(t2_0)"][2] = VCCD
+    with pytest.raises(BenchError, match="changed"):
+        bench.trim_code(columns, 2, VCCD)
+
+
+def test_dc_circuit_holds_codes():
+    text = bench.dc_circuit(1.8, 1.6, trim1=5, trim2=12)
+    assert "vt1_0 t1_0_drive 0 1.6\nrt1_0 t1_0_drive t1_0 1k" in text
+    assert "vt1_1 t1_1_drive 0 0\n" in text
+    assert "vt2_3 t2_3_drive 0 1.6\n" in text
+    assert "vt2_0 t2_0_drive 0 0\n" in text
+    assert "vpd pd_drive 0 0\n" in text
+    assert bench.NODESET in text
+
+
+def test_search_order_breaks_ties_as_best_code():
+    for first in bench.CODES:
+        for second in bench.CODES:
+            if first != second:
+                ahead = min(first, second, key=bench.SEARCH_ORDER.index)
+                assert bench.best_code({first: 10.0, second: 10.0}) == ahead
+
+
+# Operating point checks
+
+def test_check_running_passes_working_point():
+    bench.check_running([3e-9, 50e-9], [0.279, 0.284], 1e-9, "sweep")
+
+
+@pytest.mark.parametrize("current, vref1, message", [
+    ([3e-9, 0.05e-9], [0.28, 0.28], "zero-current"),
+    ([3e-9, 3e-9], [0.28, 0.02], "zero-current"),
+    ([3e-9, 400e-6], [0.28, 0.92], "high-current"),
+])
+def test_check_running_rejects_wrong_state(current, vref1, message):
+    with pytest.raises(BenchError, match=message):
+        bench.check_running(current, vref1, 0.1e-9, "sweep")
+
+
+# Trim search
+
+@pytest.mark.parametrize("best, sign", [(3, 1), (3, -1), (12, 1), (12, -1)])
+def test_search_finds_flattest_code(tmp_path, best, sign):
+    write_search(tmp_path, 1, lambda code: sign * (20 * (code - best) + 3), bench.DEFAULT_CODE)
+    found = bench.read_search(tmp_path, 1, "vref1", VCCD, bench.DEFAULT_CODE)
+    assert found.code == best
+    assert found.tc_ppm[best] == pytest.approx(3, rel=1e-6)
+    assert found.tc_ppm[best + 1] == pytest.approx(23, rel=1e-6)
+    assert found.tc_ppm[best - 1] == pytest.approx(17, rel=1e-6)
+
+
+def test_search_of_second_array_reads_vref2(tmp_path):
+    write_search(tmp_path, 2, lambda code: 40 * abs(code - 9) + 5, 11)
+    found = bench.read_search(tmp_path, 2, "vref2", VCCD, 11)
+    assert found.code == 9
+    assert found.tc_ppm[9] == pytest.approx(5, rel=1e-6)
+
+
+def test_search_rejects_missing_sweep(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    (tmp_path / bench.sweep_file(1, 7)).unlink()
+    with pytest.raises(BenchError, match="no such file"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_garbled_sweep(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    path = tmp_path / bench.sweep_file(1, 4)
+    path.write_text(path.read_text() + " Warning: singular matrix\n")
+    with pytest.raises(BenchError, match="fields"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_zero_state(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    write_search(tmp_path, 1, lambda code: code + 1, 8, current=0.01e-9)
+    with pytest.raises(BenchError, match="zero-current"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_wrong_code(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    (tmp_path / bench.sweep_file(1, 3)).write_text((tmp_path / bench.sweep_file(1, 5)).read_text())
+    with pytest.raises(BenchError, match="TRIM1 is 5, not 3"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_other_array_off_its_code(tmp_path):
+    write_search(tmp_path, 2, lambda code: code + 1, 6)
+    with pytest.raises(BenchError, match="TRIM1 is 6, not 7"):
+        bench.read_search(tmp_path, 2, "vref2", VCCD, 7)
+
+
+def test_search_rejects_short_sweep(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    path = tmp_path / bench.sweep_file(1, 0)
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(BenchError, match="0 to 70 C"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_table_garbled_case():
+    with pytest.raises(BenchError, match="fields"):
+        bench.table(CASES / "garbled.txt", ["v(vref1)"])
+
+
+# Replica offset
+
+def test_offset_sign_and_size():
+    assert bench.offset_pct(0.2846, 0.28) == pytest.approx(1.642857, rel=1e-6)
+    assert bench.offset_pct(0.28, 0.2846) == pytest.approx(-1.616304, rel=1e-6)
+    with pytest.raises(BenchError, match="not positive"):
+        bench.offset_pct(0.28, 0.0)
+
+
+# Wake-up figures
+
+FINAL1, FINAL2 = 0.28, 0.58
+PD_FALL = 20 * US
+BOOST = 162.5 * US
+READY = 437 * US
+EDGE = 20e-9
+
+
+def pulse(t, start, stop=math.inf):
+    """VCCD from start to stop with 20 ns edges centred on both times."""
+    rise = np.clip((t - start) / EDGE + 0.5, 0, 1)
+    fall = np.clip((stop - t) / EDGE + 0.5, 0, 1) if math.isfinite(stop) else 1
+    return VCCD * np.minimum(rise, fall)
+
+
+def wakeup_record(tau1, tau2, ready_pulses):
+    """PD falls at 20 us, and each output jumps to half its final value and then settles exponentially."""
+    t = np.arange(0, 1000 * US + US / 4, 0.5 * US)
+    after = np.clip(t - PD_FALL, 0, None)
+    running = t > PD_FALL
+    return {
+        "time": t,
+        "v(pd)": VCCD - pulse(t, PD_FALL),
+        "v(t1_3)": pulse(t, 1 * US),
+        "v(vref1)": np.where(running, FINAL1 * (1 - 0.5 * np.exp(-after / tau1)), 0.0),
+        "v(vref2)": np.where(running, FINAL2 * (1 - 0.5 * np.exp(-after / tau2)), 0.0),
+        "v(vref_rdy)": sum((pulse(t, *times) for times in ready_pulses), np.zeros_like(t)),
+        "v(ben)": pulse(t, BOOST, 315 * US),
+    }
+
+
+def settle_after_pd(tau):
+    """Time after PD at which 0.5 exp(-t / tau) falls to 1 %."""
+    return tau * math.log(50)
+
+
+@pytest.mark.parametrize("tau1, tau2", [(50 * US, 40 * US), (40 * US, 50 * US)])
+def test_wakeup_ready_last(tau1, tau2):
+    figures = bench.wakeup_figures(wakeup_record(tau1, tau2, [(READY,)]), FINAL1, FINAL2, VCCD)
+    later = PD_FALL + settle_after_pd(max(tau1, tau2))
+    assert figures["wakeup_us"] == pytest.approx(417, abs=0.01)
+    assert figures["rdy_margin_us"] == pytest.approx((READY - later) / US, abs=0.2)
+    assert figures["rdy_edges"] == 1
+    boost_value = 1 - 0.5 * math.exp(-(BOOST - PD_FALL) / tau1)
+    assert figures["vref1_at_boost_pct"] == pytest.approx(100 * boost_value, abs=0.001)
+
+
+@pytest.mark.parametrize("tau1, tau2", [(120 * US, 60 * US), (60 * US, 120 * US)])
+def test_wakeup_output_last(tau1, tau2):
+    figures = bench.wakeup_figures(wakeup_record(tau1, tau2, [(300 * US,)]), FINAL1, FINAL2, VCCD)
+    later = settle_after_pd(max(tau1, tau2))
+    assert figures["wakeup_us"] == pytest.approx(later / US, abs=0.2)
+    assert figures["rdy_margin_us"] == pytest.approx((300 * US - PD_FALL - later) / US, abs=0.2)
+    assert figures["rdy_margin_us"] < 0
+
+
+def test_wakeup_counts_glitch():
+    record = wakeup_record(50 * US, 40 * US, [(100 * US, 102 * US), (READY,)])
+    figures = bench.wakeup_figures(record, FINAL1, FINAL2, VCCD)
+    assert figures["rdy_edges"] == 3
+    assert figures["rdy_margin_us"] == pytest.approx((100 * US - PD_FALL - settle_after_pd(50 * US)) / US, abs=0.2)
+
+
+def test_wakeup_against_dc_final():
+    record = wakeup_record(50 * US, 40 * US, [(READY,)])
+    with pytest.raises(BenchError, match="v\\(vref1\\) against the DC value 290.00 mV: not settled"):
+        bench.wakeup_figures(record, 0.29, FINAL2, VCCD)
+
+
+def test_wakeup_without_ready():
+    with pytest.raises(BenchError, match="no rising edge"):
+        bench.wakeup_figures(wakeup_record(50 * US, 40 * US, []), FINAL1, FINAL2, VCCD)
+
+
+def test_wakeup_without_sequencer():
+    record = wakeup_record(50 * US, 40 * US, [(READY,)])
+    record["v(t1_3)"] = np.zeros_like(record["time"])
+    with pytest.raises(BenchError, match="sequencer is not running"):
+        bench.wakeup_figures(record, FINAL1, FINAL2, VCCD)
+
+
+def test_wakeup_without_pd_fall():
+    record = wakeup_record(50 * US, 40 * US, [(READY,)])
+    record["v(pd)"] = np.full_like(record["time"], VCCD)
+    with pytest.raises(BenchError, match="PD never falls"):
+        bench.wakeup_figures(record, FINAL1, FINAL2, VCCD)
+
+
+# Settings
+
+def test_corner_needs_every_setting(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.5",
+                   "SIGNOFF_VCCD": "1.6", "SIGNOFF_TEMP": "0"}
+    corner = bench.Corner.from_environment(environment)
+    assert (corner.vdd, corner.vccd, corner.temp) == (1.5, 1.6, 0.0)
+    with pytest.raises(BenchError, match="not a number"):
+        bench.Corner.from_environment(environment | {"SIGNOFF_VDD": "1.8V"})
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP is not set"):
+        bench.Corner.from_environment({key: value for key, value in environment.items() if key != "SIGNOFF_TEMP"})
