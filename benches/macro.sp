@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 {vdd} 1100u {vdd} 1110u 0.9 1130u 0.9 1140u {vdd})
 vccd vccd 0 {vccd}
 
 * PD falls at 20 us and rises again at 1700 us
-vpd pd_source 0 pwl(0 {vccd} 20u {vccd} 20.02u 0 1700u 0 1700.02u {vccd})
+vpd pd_source 0 pwl(0 {vccd} 20u {vccd} 20.02u 0 1700u 0 1700.2u {vccd})
 rpd pd_source pd 1k
 
 * CLK at 32.768 kHz

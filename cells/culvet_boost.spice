@@ -4,7 +4,7 @@
 * enables
 XLSREN REN REH REBH VCCD VDD VSS culvet_lvlshift
 XLSBEN BEN BJH BJBH VCCD VDD VSS culvet_lvlshift
-XMHDR VDDR REBH VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; header: the off replica's drain junctions would leak about 1 nA from a fixed n-well
+XMHDR VDDR REBH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 ; 32 copies of the core header: switches the replica off and caps its current, which removes its high-current operating point
 XMOFF GR REH VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror gate to the switched rail, never to VDD
 XMOFFVB VBR REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; replica nodes to ground while off, so it restarts from zero every time
 XMOFFR1 VREF1R REBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-* culvet_startup: kick control from a VREF1 sense, and loop_ok
+* culvet_startup: kick control from a VREF1 sense, a headroom canary, and loop_ok
 .subckt culvet_startup G VM VREF1 ARM DIS KB LOOP_OK VCCD VDD VSS
 
 * arming edge: ARM rises with VDD or when PD falls
@@ -14,11 +14,25 @@ XMLB K G KX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 p
 * VREF1 sense, discharges K once VREF1 is near final
 XMS K VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 ; W/L 64 clears K in a few us at 0.8 of VREF1
 
+* headroom canary: a mirror copy into three stacked diodes needs more supply than
+* the VREF2 branch, so Z rises while a VDD dip still leaves the outputs usable
+XMCA H3 G VM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 ; IA/8, strong enough to move Z within a 20 us dip
+XMCD3 H3 H3 H2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.4 V each at IA/8, which trips near 1.3 V at ff and 70 C, 1.1 V at ss and 0 C
+XMCD2 H2 H2 H1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCD1 H1 H1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCM Z H1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; canary current pulls Z down against half of it
+XMCP Z G VM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; IA/16
+XMCZ Z DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds Z low in power-down, when no copy runs
+XMZP ZB Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZN ZB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * kick select at VDD level, and loop_ok to the VCCD domain
 XMI1P KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crossover current while K moves slowly
 XMI1N KB K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, puts the KB threshold near 0.5 V
-XMI2P OKB KB VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI2N OKB KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2P OKB KB VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND of KB and ZB: loop_ok needs the kick off and headroom
+XMI2Q OKB ZB VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2N OKB KB N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI2M N2 ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3P LOOP_OK OKB VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N LOOP_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -27,4 +41,7 @@ CWK K VSS 2f
 CWKX KX VSS 1f
 CWKB KB VSS 1f
 CWOKB OKB VSS 1f
+CWZ Z VSS 1f
+CWZB ZB VSS 1f
+CWH3 H3 VSS 1f
 .ends culvet_startup
