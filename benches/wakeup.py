@@ -12,6 +12,7 @@ CLK_PERIOD = 30.518e-6
 EDGE = 20e-9
 SHORTEST_RUN = 1.0e-3
 LONGEST_RUN = 1.5e-3
+SLOW_CORNER_RUN = 4e-3
 AFTER_READY = 150e-6
 
 DC_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS, "v(ren)", "v(ben)"]
@@ -52,7 +53,7 @@ def read_point(corner, name, codes, replica):
     return values["v(vref1)"][0], values["v(vref2)"][0]
 
 
-def transient(corner, codes):
+def transient(corner, codes, longest=LONGEST_RUN):
     vvp = bench.ROOT / "build" / "rtl" / "culvet_seq.vvp"
     if not vvp.is_file():
         raise bench.BenchError(f"{vvp}: no such file (make rtl)")
@@ -73,23 +74,26 @@ def transient(corner, codes):
     lines += [SEQUENCER.format(root=bench.ROOT, vvp=vvp, vccd=corner.vccd), bench.DUT, bench.LOADS]
 
     # The run pauses when VREF_RDY rises, then goes on to 150 us after the rise
-    # or to 1 ms, whichever is later. Without a rise it ends at 1.5 ms.
-    control = "\n".join([
-        f"save {' '.join(WAVES)}",
-        f"stop when v(vref_rdy) > {0.7 * high:g}",
-        f"tran 0.5u {LONGEST_RUN:g}",
-        "let paused = time[length(time) - 1]",
-        f"if paused < {LONGEST_RUN:g}",
-        "  delete all",
-        f"  let finish = paused + {AFTER_READY:g}",
-        f"  if finish < {SHORTEST_RUN:g}",
-        f"    let finish = {SHORTEST_RUN:g}",
-        "  end",
-        "  stop when time > $&finish",
-        "  resume",
-        "end",
-        f"wrdata wakeup.txt {' '.join(WAVES)}",
-    ])
+    # or to 1 ms, whichever is later. Without a rise it ends at 1.5 ms. A longer
+    # record runs whole.
+    if longest > LONGEST_RUN:
+        steps = [f"tran 0.5u {longest:g}"]
+    else:
+        steps = [
+            f"stop when v(vref_rdy) > {0.7 * high:g}",
+            f"tran 0.5u {longest:g}",
+            "let paused = time[length(time) - 1]",
+            f"if paused < {longest:g}",
+            "  delete all",
+            f"  let finish = paused + {AFTER_READY:g}",
+            f"  if finish < {SHORTEST_RUN:g}",
+            f"    let finish = {SHORTEST_RUN:g}",
+            "  end",
+            "  stop when time > $&finish",
+            "  resume",
+            "end",
+        ]
+    control = "\n".join([f"save {' '.join(WAVES)}", *steps, f"wrdata wakeup.txt {' '.join(WAVES)}"])
     bench.run(corner, "wakeup_tran", bench.deck("Culvet wake-up with the sequencer", corner, "\n".join(lines), control))
     return bench.table(corner.folder / "wakeup.txt", ["time", *WAVES])
 
@@ -109,7 +113,14 @@ def measure(corner):
         "vref2_final_mv": alone[1] * 1e3,
     }
 
+    # Where an output has not settled by the end of the usual record, the run
+    # is repeated over 4 ms, so that the figure says how late it settles.
     waves = transient(corner, codes)
+    try:
+        return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd)
+    except bench.BenchError as error:
+        print(f"wakeup: {error}; running {SLOW_CORNER_RUN * 1e3:g} ms", file=sys.stderr)
+    waves = transient(corner, codes, SLOW_CORNER_RUN)
     return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd)
 
 

@@ -42,6 +42,26 @@ A DC run at tt and 0 C found the kick latched on and the loop at 643 nA, because
 
 The PMOS of each join switch had its n-well on the switched rail VDDR, which floats to ground when the replica is off. The drain junction to VREF2 was then forward-biased and drained part of the VREF2 branch current. The join switches now have their n-well on VDD.
 
+## Line sensitivity of 1.1 to 1.7 %/V
+
+The drain of M5 sits at the mirror gate, which follows VDD, and M5 at L = 1 um has enough drain-induced barrier lowering to move IA by a few percent over 1.5 to 1.95 V. The loop passes that to VREF1. A cascode on M5 (XM5C, gate at VB) holds its drain near 0.3 V and brings the line sensitivity to 0.33 to 0.40 %/V. Longer mirror devices were tried first and made it worse.
+
+## Supply current of 25.2 nA at the codes that draw most
+
+At TRIM1 = TRIM2 = 15, VREF1 rises by 24 mV and the loop current roughly doubles. The VREF2 branch now runs at half of IA at code 8 (M3 and M7A/M7B at half their former width, same density), which keeps VREF2 where it was and brings the worst case to about 21 nA. The price is a VREF2 node twice as slow when the core runs alone.
+
+## The replica latched into a high-current state at ff_hot
+
+The replica's header was a plain switch. At ff and 70 C the replica's own kick drove it into a second operating point (VREF1R at 0.54 V, its rail sagging to 1.22 V), and joining it pulled the core there too. The replica header is now 32 copies of the core's current-limiting header, which removes that operating point as it does in the core.
+
+## VREF_RDY stayed high through a VDD dip
+
+With PD low, a dip of VDD to 0.9 V for 20 us left VREF1 above the kick threshold, so loop_ok stayed high while VREF2 fell by up to 15 % (ff_hot). A headroom canary now feeds loop_ok: a mirror copy into three stacked diodes needs more supply than the VREF2 branch, and trips at 1.0 to 1.25 V over the corners, well below the 1.5 V minimum and above the point where the outputs droop. loop_ok falls, VREF_RDY clears at once, and the sequencer reruns kick, boost and tail.
+
+## d_cosim stopped with a time reversal
+
+In the macro run at ss_cold, ngspice rejected a time step just after PD rose through 1 kohm with a 20 ns edge, after Icarus had already moved on, and the run ended with "time reversal in Icarus Shim VPI". The PD edge of that bench is now 200 ns, which a host driver meets anyway.
+
 ## Wake-up at ss_cold misses 1 % (open)
 
-At ss_cold the kick drives VB about 0.3 V above its final value, and VB then settles with a time constant near 700 us (2.6 pF against 0.13 nA of stack current), which the replica does not shorten. The joined loop rings with a period near 2 ms, and at VREF_RDY VREF1 is 5 % and VREF2 3 % below final. Three attempts are recorded: a replica of 32 instead of 16 with a kick leg that triples the stack current during the kick; a kick limited by four thick devices in series; and M6 at a quarter of its gate area (two W = 6.6 um, L = 10 um devices), which left the wake-up at ss_cold unchanged and was reverted. The rows wakeup and rdy_after_settle stay open at ss_cold.
+At ss_cold the kick drives VB about 0.3 V above its final value. VB then settles with its own time constant, C_VB n V_T / I_stack, about 1 pF against 0.1 nA of stack current, which is several hundred microseconds and which the replica cannot shorten: the replica is a scaled copy, so its VBR node has the same ratio of capacitance to current. While joined, the outputs follow the replica's VBR, so at VREF_RDY (about 470 us) VREF1 is 4 % and VREF2 2.6 % below final, and both recover over milliseconds. Four attempts are recorded, none of which met the rows at ss_cold: a replica of 32 instead of 16 with a kick leg that triples the stack current during the kick; a kick limited by four thick devices in series; M6 at a quarter of its gate area (two W = 6.6 um, L = 10 um devices); and twice the stack current with a wider M6 (a 2:1 instead of 4:1 ratio of IA to the stack current, which also lowered VREF1 by 6 mV). The analysis says that a 1 % settle within 500 us at ss_cold needs the VB time constant about seven times shorter than the current budget allows, or a kick that leaves VB within a few millivolts of its final value. The rows wakeup and rdy_after_settle therefore stay open at ss_cold; they are met at tt and ff_hot.
