@@ -12,9 +12,9 @@ vpd pd_source 0 pwl(0 {vccd} 20u {vccd} 20.02u 0)
 rpd pd_source pd 1k
 
 * CLK at 32.768 kHz
-* The host stops CLK once VREF_RDY is high. Sixteen pulses end with the rising
-* edge at 468 us, one period after the 14th edge that sets VREF_RDY.
-vclk clk_source 0 pulse(0 {vccd} 10u 20n 20n 15.24u 30.518u 16)
+* The host stops CLK once VREF_RDY is high. Seventeen pulses end with the rising
+* edge at 498 us, one period after the 15th edge that sets VREF_RDY.
+vclk clk_source 0 pulse(0 {vccd} 10u 20n 20n 15.24u 30.518u 17)
 rclk clk_source clk 1k
 
 * trim codes 15/15, the most current
@@ -58,7 +58,7 @@ let idd_avg_a = 1
 meas tran code_start_v find v(t13) at=5u
 meas tran code_loaded_v find v(t20) at=460u
 meas tran rdy_rise_s when v(rdy)=$&half_v rise=1 from=20u to=800u
-meas tran rdy_min_v min v(rdy) from=480u to=800u
+meas tran rdy_min_v min v(rdy) from=510u to=800u
 meas tran vref1_end_v find v(vref1) at=800u
 meas tran vref2_end_v find v(vref2) at=800u
 meas tran idd_avg_a avg i(vdd) from=600u to=800u
@@ -74,7 +74,7 @@ if code_loaded_v < half_v
   echo "T2Q_0 is low at 460 us, code 15/15 was not loaded, no figures"
   let valid = 0
 end
-if rdy_rise_s < 0 | rdy_rise_s > 468u | rdy_min_v < half_v
+if rdy_rise_s < 0 | rdy_rise_s > 498u | rdy_min_v < half_v
   echo "VREF_RDY did not rise before the clock stopped or did not stay high, no figures"
   let valid = 0
 end

@@ -16,11 +16,11 @@ rpd pd_source pd 1k
 vclk clk_source 0 pulse(0 {vccd} 10u 20n 20n 15.24u 30.518u)
 rclk clk_source clk 1k
 
-* trim codes, TRIM1 steps from 8 to 5 at 480 us
+* trim codes, TRIM1 steps from 8 to 5 at 540 us
 vlow low 0 0
 vhigh high 0 {vccd}
-vtrim1_rise trim1_rise 0 pwl(0 0 480u 0 480.02u {vccd})
-vtrim1_fall trim1_fall 0 pwl(0 {vccd} 480u {vccd} 480.02u 0)
+vtrim1_rise trim1_rise 0 pwl(0 0 540u 0 540.02u {vccd})
+vtrim1_fall trim1_fall 0 pwl(0 {vccd} 540u {vccd} 540.02u 0)
 rtrim10 trim1_rise trim10 1k
 rtrim11 low trim11 1k
 rtrim12 trim1_rise trim12 1k
@@ -62,7 +62,7 @@ end
 
 * wake-up with codes 8/8
 let rdy_rise_s = -1
-meas tran rdy_rise_s when v(rdy)=$&half_v rise=1 from=20u to=480u
+meas tran rdy_rise_s when v(rdy)=$&half_v rise=1 from=20u to=540u
 if rdy_rise_s < 0
   echo "VREF_RDY did not rise before the trim step, no figures"
   let valid = 0
@@ -81,7 +81,7 @@ end
 * trim step: VREF_RDY must fall on the edge that loads code 5 and rise again
 * The load measure fails when the code never arrives, which is a result of 0.
 let load_s = -1
-meas tran load_s when v(t13)=$&half_v fall=1 from=480u to=1100u
+meas tran load_s when v(t13)=$&half_v fall=1 from=540u to=1100u
 let rdy_after_trim = 0
 if load_s > 0
   let before_s = load_s - 0.5u

@@ -32,7 +32,7 @@ XSWKR VBR KBR KLR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 
 * loop devices
 XM5R X5R VREF1R VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
-XM5CR GR VBR X5R VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
+XM5CR GR VREF2R X5R VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=384 mult=384
 XM4R VBR VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=512 mult=512
 XM4RT0 D1R_0 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 XM4RT1 D1R_1 VBR VREF1R VREF1R sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128

@@ -27,7 +27,7 @@ XSWK VB KB KL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 
 * IA sink
 XM5 X5 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; W/L 36 sets IA near 4 nA at tt and 27 C; same unit as M7A/M7B
-XM5C G VB X5 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; cascode on VB holds M5 near 0.3 V of drain voltage, so its DIBL no longer follows VDD
+XM5C G VREF2 X5 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; cascode on VREF2 holds M5 near 0.3 V of drain voltage, so its DIBL no longer follows VDD; on VB it slowed the wake-up
 
 * thin diode, unit 0.42/8, in its own p-well with the body on VREF1
 XM4 VB VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 ; narrow and long lifts VREF1 at zero TC

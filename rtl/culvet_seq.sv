@@ -8,7 +8,7 @@
 // starts a kick.
 module culvet_seq #(
     parameter int KICK_CYCLES  = 2,
-    parameter int BOOST_CYCLES = 5,
+    parameter int BOOST_CYCLES = 6,
     parameter int TAIL_CYCLES  = 4
 ) (
     input  logic       pd,

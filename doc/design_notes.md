@@ -44,7 +44,7 @@ The PMOS of each join switch had its n-well on the switched rail VDDR, which flo
 
 ## Line sensitivity of 1.1 to 1.7 %/V
 
-The drain of M5 sits at the mirror gate, which follows VDD, and M5 at L = 1 um has enough drain-induced barrier lowering to move IA by a few percent over 1.5 to 1.95 V. The loop passes that to VREF1. A cascode on M5 (XM5C, gate at VB) holds its drain near 0.3 V and brings the line sensitivity to 0.33 to 0.40 %/V. Longer mirror devices were tried first and made it worse.
+The drain of M5 sits at the mirror gate, which follows VDD, and M5 at L = 1 um has enough drain-induced barrier lowering to move IA by a few percent over 1.5 to 1.95 V. The loop passes that to VREF1. A cascode on M5 (XM5C) holds its drain near 0.3 V and brings the line sensitivity to 0.33 to 0.41 %/V. Longer mirror devices were tried first and made it worse. With its gate on VB the cascode tied IA to the slowest node of the loop, and the wake-up at tt went from 417 to 604 us; on VREF2, which the replica drives during the boost, it settles again.
 
 ## Supply current of 25.2 nA at the codes that draw most
 
@@ -57,6 +57,10 @@ The replica's header was a plain switch. At ff and 70 C the replica's own kick d
 ## VREF_RDY stayed high through a VDD dip
 
 With PD low, a dip of VDD to 0.9 V for 20 us left VREF1 above the kick threshold, so loop_ok stayed high while VREF2 fell by up to 15 % (ff_hot). A headroom canary now feeds loop_ok: a mirror copy into three stacked diodes needs more supply than the VREF2 branch, and trips at 1.0 to 1.25 V over the corners, well below the 1.5 V minimum and above the point where the outputs droop. loop_ok falls, VREF_RDY clears at once, and the sequencer reruns kick, boost and tail.
+
+## VREF_RDY rose 14 us early at tt
+
+With the cascode on VREF2, the outputs at tt were still 1.1 % from final when VREF_RDY rose after five boost periods. The boost phase is now six periods, so VREF_RDY rises at the 15th CLK edge after PD falls (at most 458 us) and 149 us after both outputs settle at tt.
 
 ## d_cosim stopped with a time reversal
 
