@@ -20,7 +20,7 @@ Faults of the first review
      - Boost legs added to M2 change the current density in M4 and M6, so VREF1 settles 4 to 5 % low at ss_cold while boosted.
      - high
      - The boost is a replica of the whole core at 32 times its width (own mirror, stack, VREF2 branch and both trim arrays) that shares only VREF1 and VREF2 through switches.
-     - wakeup bench: DC with the replica joined and not joined (``boost_offset1_pct``, ``boost_offset2_pct``) at every corner, then the transient. Open at ss_cold, where the joined loop is slow (see the design notes).
+     - wakeup bench: DC with the replica joined and not joined (``boost_offset1_pct``, ``boost_offset2_pct``, under 0.1 % at tt and ff_hot), then the transient. Met at tt and ff_hot; open at ss_cold, where the loop's VB node settles over milliseconds (see the design notes).
    * - DR2
      - Charging from 0 V through the loop alone is exponential and takes milliseconds; a kick that stops when VB rises quits with VREF1 near ground.
      - high
@@ -40,12 +40,12 @@ Faults of the first review
      - Minimum-length drivers and buffers leak about 1 nA each at ff and 70 C.
      - high
      - Long or stacked devices in every VDD gate that is off in power-down, cross-coupled level shifters at the VCCD boundary, a header on each mirror, and a switched n-well for the replica.
-     - pd bench at ff_hot, printing each leaf's current.
+     - pd bench at ff_hot, printing each leaf's current (0.56 nA in all against 2 nA).
    * - DR6
      - The sequencer's only reset was PD: VDD late, a VDD dip with PD low, or VCCD ramping with PD low left VREF_RDY wrong.
      - high
-     - loop_ok from the kick's sense clears VREF_RDY asynchronously and restarts the sequence; the datasheet requires PD high while the supplies ramp.
-     - startup bench (VDD ramp and dip with PD low), macro bench (VDD dip after VREF_RDY), RTL unit test (loop_ok falling in every phase).
+     - loop_ok combines the kick's VREF1 sense with a headroom canary that trips when VDD falls below 1.0 to 1.25 V; either clears VREF_RDY asynchronously and restarts the sequence. The datasheet requires PD high while the supplies ramp.
+     - startup bench (VDD ramp and dip with PD low, all corners met), macro bench with the project row ``rdy_clear_on_vdd_dip`` (met at all corners), RTL unit test (loop_ok falling in every phase).
    * - DR7
      - A clock stopped during wake-up holds the boost on at about 28 times the supply limit.
      - medium
@@ -55,7 +55,7 @@ Faults of the first review
      - A trim change after VREF_RDY moves the outputs by up to 1.8 % under a high VREF_RDY, through intermediate codes.
      - medium
      - Both codes are registered and handed over on one clock edge; a change clears VREF_RDY and reruns kick, boost and tail.
-     - macro bench (TRIM1 step after VREF_RDY) and RTL unit test.
+     - macro bench with the project row ``rdy_rerun_on_trim`` (met at all corners) and RTL unit test.
 
 Cases of the second review
 ==========================
@@ -83,9 +83,9 @@ Cases of the second review
      - Plain inverters at the VCCD to VDD boundary leak when VCCD is below VDD.
      - high
      - Every VCCD signal enters the VDD domain through a cross-coupled level shifter, which draws no static current.
-     - Project row ``pd_current_lowvccd`` on the pd_lowvccd bench (VDD 1.95 V, VCCD 1.6 V).
+     - Project row ``pd_current_lowvccd`` on the pd_lowvccd bench (VDD 1.95 V, VCCD 1.6 V): 0.56 nA at ff_hot, met.
    * - 4
      - A sampled loop_ok can leave VREF_RDY high after the loop has collapsed, with the clock stopped or with a dropout shorter than a period.
      - high
      - loop_ok low clears VREF_RDY asynchronously and sets a restart request asynchronously, which the next clock edge serves.
-     - RTL unit test with the clock stopped and with a dropout between two edges.
+     - RTL unit test with the clock stopped and with a dropout between two edges (passes).
