@@ -83,7 +83,7 @@ Cases of the second review
      - Plain inverters at the VCCD to VDD boundary leak when VCCD is below VDD.
      - high
      - Every VCCD signal enters the VDD domain through a cross-coupled level shifter, which draws no static current.
-     - Project row ``pd_current_lowvccd`` on the pd_lowvccd bench (VDD 1.95 V, VCCD 1.6 V): 0.56 nA at ff_hot, met.
+     - Project row ``pd_current_lowvccd``: the pd bench with VDD at 1.95 V and VCCD at 1.6 V, 0.56 nA at ff_hot, met.
    * - 4
      - A sampled loop_ok can leave VREF_RDY high after the loop has collapsed, with the clock stopped or with a dropout shorter than a period.
      - high
