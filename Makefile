@@ -18,7 +18,7 @@ signoff: rtl
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
-	    tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+	    tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

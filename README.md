@@ -49,7 +49,7 @@ Figures come from `signoff run signoff/culvet.toml` on commit 4af70aa, on the sc
 
 "open" marks a figure the bench could not give: at ss_cold VREF2 is still 1.2 % below its final value 4 ms after PD falls. The project adds four rows of its own for cases of the design review: the power-down current with VCCD at 1.6 V and VDD at 1.95 V (0.56 nA), VREF_RDY clearing on a VDD dip to 0.9 V and rerunning after a trim change (both met at every corner), and the wake-up margin over 10 mismatch samples at tt, which is open because 3 samples do not settle to their DC value within 4 ms.
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The main one: at ss_cold the outputs are 3 to 4 % below final when VREF_RDY rises (see doc/design_notes.md). The real-number model, the logic bench and flow, the drawn core and the planted faults are not built yet.
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The main one: at ss_cold the outputs are 3 to 4 % below final when VREF_RDY rises (see the design notes in doc/). The real-number model, the logic bench and flow, the drawn core and the planted faults are not built yet.
 
 ## Tools
 
