@@ -64,7 +64,7 @@ bash scripts/culvet.sh signoff    # build the sequencer and run signoff on every
 bash scripts/culvet.sh test       # unit tests of the measurements, the benches' helpers and the sequencer
 ```
 
-`python3 scripts/figures.py` remakes the datasheet figures in doc/figures/ and the trim table of the datasheet from the schematic, in about 3 minutes; it needs matplotlib (`python3 -m pip install matplotlib`).
+`python3 scripts/figures.py` remakes the datasheet figures in doc/figures/ and the trim table of the datasheet from the schematic, in under a minute; it needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## Contents
 

@@ -83,7 +83,7 @@ TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes 
 | TRIM2 | 8 | 285.8 | 571.9 | 9.60 |
 | TRIM2 | 9 | 285.8 | 576.3 | 9.76 |
 | TRIM2 | 10 | 285.9 | 580.5 | 9.91 |
-| TRIM2 | 11 | 285.9 | 584.5 | 10.06 |
+| TRIM2 | 11 | 285.9 | 584.5 | 10.07 |
 | TRIM2 | 12 | 285.9 | 588.2 | 10.22 |
 | TRIM2 | 13 | 285.9 | 591.8 | 10.37 |
 | TRIM2 | 14 | 285.9 | 595.2 | 10.52 |
