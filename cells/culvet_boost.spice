@@ -69,6 +69,10 @@ XT2P_2 D2R_2 S2B_2 VREF2R VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 XT2N_3 D2R_3 S2_3 VREF2R VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 XT2P_3 D2R_3 S2B_3 VREF2R VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 
+* deep n-well junctions, wells tied to their p-well bodies as in the core
+XDS4R VSS VREF1R sky130_fd_pr__model__parasitic__diode_ps2dn area=16000 perim=520
+XDS7R VSS MIDR sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=220
+
 * join switches
 XJ1N VREF1R BJH VREF1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 times IA with under 1 mV drop
 XJ1P VREF1R BJBH VREF1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; body on the fixed n-well: on the switched rail it would forward-bias to VREF1 while the replica is off

@@ -37,7 +37,7 @@ XM4T2 D1_2 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218
 XM4T3 D1_3 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 
 * thick-oxide device, two L = 20 um in series for L = 40 um
-XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2 ; W/L sets the CTAT gap against the M4 PTAT term, TC near zero at code 8
+XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2 ; W/L against the M4 group sets the PTAT balance, zero TC near TRIM1 code 5 at tt and 9 at ss_cold
 XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2
 
 * VREF2 diodes, same unit as M5 at half its width, so that VGS7 tracks VREF1 at N = 0.5
