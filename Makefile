@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

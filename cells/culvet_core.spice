@@ -74,23 +74,4 @@ XT2P_2 D2_2 S2B_2 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 XT2N_3 D2_3 S2_3 VREF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2P_3 D2_3 S2B_3 VREF2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire
-CWG G VSS 30f
-CWVDDM VDDM VSS 10f
-CWVB VB VSS 15f
-CWVREF1 VREF1 VSS 15f
-CWVREF2 VREF2 VSS 10f
-CWMID MID VSS 8f
-CWS6 S6 VSS 3f
-CWX5 X5 VSS 2f
-CWKL KL VSS 2f
-CWKD KD VSS 1f
-CWD1_0 D1_0 VSS 1f
-CWD1_1 D1_1 VSS 1f
-CWD1_2 D1_2 VSS 2f
-CWD1_3 D1_3 VSS 3f
-CWD2_0 D2_0 VSS 1f
-CWD2_1 D2_1 VSS 1f
-CWD2_2 D2_2 VSS 2f
-CWD2_3 D2_3 VSS 3f
 .ends culvet_core

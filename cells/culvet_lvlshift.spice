@@ -13,8 +13,4 @@ XMNB OUT INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMPA OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire
-CWINB INB VSS 0.5f
-CWOUT OUT VSS 1f
-CWOUTB OUTB VSS 1f
 .ends culvet_lvlshift

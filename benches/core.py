@@ -1,0 +1,74 @@
+"""VREF1 TC of culvet_core alone at the best TRIM1 code of the corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.common import culvet_bench as bench  # noqa: E402
+
+ROOM = 27.0
+
+DUT = ("xdut t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 pdh kb g vddm vb vref1 mid vref2 vccd vdd 0"
+       " culvet_core")
+
+# The loop nodes are ports of the core, so the nodeset reaches them directly.
+NODESET = ".nodeset v(vref1)=0.28 v(vref2)=0.58 v(g)=1.2 v(vb)=0.57 v(mid)=0.29 v(vddm)={vdd:g}"
+
+
+def circuit(corner):
+    """The core with PD and the kick off, TRIM2 at the default code."""
+    lines = [f"vdd vdd 0 {corner.vdd:g}", f"vccd vccd 0 {corner.vccd:g}",
+             bench.held_input("pdh", 0), bench.held_input("kb", corner.vdd)]
+    for array in (1, 2):
+        bits = bench.code_bits(bench.DEFAULT_CODE)
+        lines += [bench.held_input(pin, bit * corner.vccd) for pin, bit in zip(bench.TRIM_PINS[array], bits)]
+    return "\n".join(lines + [DUT, bench.LOADS, NODESET.format(vdd=corner.vdd)])
+
+
+def deck(corner, control):
+    return "\n".join([
+        "* Culvet core TRIM1 search",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".temp {corner.temp:g}",
+        circuit(corner),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def measure(corner):
+    # search, then the room point at the best code
+    columns = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS]
+    control = "\n\n".join([
+        bench.search_control(corner.vccd, arrays=(1,)),
+        f"dc temp {ROOM:g} {ROOM:g} 1\nwrdata room.txt {' '.join(columns)}",
+    ])
+    bench.run(corner, "core", deck(corner, control))
+    search = bench.read_search(corner.folder, 1, "vref1", corner.vccd, bench.DEFAULT_CODE)
+
+    path = corner.folder / "room.txt"
+    values = bench.table(path, columns)
+    codes = (bench.trim_code(values, 1, corner.vccd), bench.trim_code(values, 2, corner.vccd))
+    if codes != (search.code, bench.DEFAULT_CODE):
+        raise bench.BenchError(f"{path}: codes {codes} are not {search.code} and {bench.DEFAULT_CODE}")
+    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name)
+
+    return {
+        "vref1_tc_ppm": search.tc_ppm[search.code],
+        "trim1_code": search.code,
+        "vref1_mv": values["v(vref1)"][0] * 1e3,
+        "vref2_mv": values["v(vref2)"][0] * 1e3,
+        "current_na": -values[bench.SUPPLY_CURRENT][0] * 1e9,
+    }
+
+
+if __name__ == "__main__":
+    bench.main(measure)

@@ -1,0 +1,632 @@
+# culvet_core layout from the sky130A device generators
+
+# Unit devices
+# unit      generator             w      l
+set unit_types {
+    mirror   pfet_01v8             1      2
+    header   pfet_01v8             0.42   10
+    switch   pfet_01v8             0.42   0.5
+    kickp    pfet_01v8             0.42   1
+    kickn    nfet_01v8             0.42   1
+    kick     nfet_g5v0d10v5        0.42   20
+    sink     nfet_01v8             3      1
+    ratio    nfet_01v8             0.42   8
+    thick    nfet_g5v0d10v5        6.2    20
+    gate_n   nfet_01v8             0.42   0.5
+    gate_p   pfet_01v8             0.42   0.5
+    shift_in_p  pfet_01v8          0.42   1
+    shift_in_n  nfet_01v8          0.42   1
+    shift_pull  nfet_01v8          1      0.5
+    shift_load  pfet_01v8          0.42   2
+}
+
+# Loop devices, each count drawn as that many separate units
+# name   unit     count  drain   gate    source  body
+set devices {
+    MHC    header    1   VDDM    PDH     VDD     VDD
+    M1     mirror   32   G       G       VDDM    VDD
+    M2     mirror    8   VB      G       VDDM    VDD
+    M3     mirror    8   VREF2   G       VDDM    VDD
+    M3T0   mirror    1   D2_0    G       VDDM    VDD
+    M3T1   mirror    2   D2_1    G       VDDM    VDD
+    M3T2   mirror    4   D2_2    G       VDDM    VDD
+    M3T3   mirror    8   D2_3    G       VDDM    VDD
+    M2K    mirror   16   KL      G       VDDM    VDD
+    SWK    switch    1   VB      KB      KL      VDD
+    KDP    kickp     1   KD      KB      VDD     VDD
+    KDN    kickn     1   KD      KB      VSS     VSS
+    MK     kick      1   G       KD      SK1     VSS
+    MK2    kick      1   SK1     KD      SK2     VSS
+    MK3    kick      1   SK2     KD      SK3     VSS
+    MK4    kick      1   SK3     KD      VSS     VSS
+    M5     sink     12   X5      VREF1   VSS     VSS
+    M5C    sink     12   G       VREF2   X5      VSS
+    M4     ratio    16   VB      VB      VREF1   VREF1
+    M4T0   ratio     2   D1_0    VB      VREF1   VREF1
+    M4T1   ratio     4   D1_1    VB      VREF1   VREF1
+    M4T2   ratio     8   D1_2    VB      VREF1   VREF1
+    M4T3   ratio    16   D1_3    VB      VREF1   VREF1
+    M6A    thick     2   VREF1   VB      S6      VSS
+    M6B    thick     2   S6      VB      VSS     VSS
+    M7A    sink      6   VREF2   VREF2   MID     MID
+    M7B    sink      6   MID     MID     VSS     VSS
+}
+
+# Matched groups, common-centroid with a dummy at each row end
+# In a tub, a device whose body differs from the tub's sits in its own
+# p-well island between n-well stripes.
+# block   well    body   rows  dummies  devices
+set groups {
+    mirror  nwell   VDD    4     1   {M1 M2 M3 M3T0 M3T1 M3T2 M3T3 M2K}
+    ratio   dnwell  VREF1  5     1   {M4 M4T0 M4T1 M4T2 M4T3}
+    sink    psub    VSS    2     1   {M5 M5C}
+    stack   dnwell  MID    1     1   {M7A M7B}
+    thick   hvpsub  VSS    1     1   {M6A M6B}
+    kick    hvpsub  VSS    1     0   {MK MK2 MK3 MK4}
+}
+
+# Rows from bottom to top: block and row index
+set floorplan {
+    {input 0} {load 0} {load 1} {shift 0} {shift 1}
+    {kick 0} {thick 0}
+    {sink 0} {stack 0} {sink 1}
+    {ratio 0} {ratio 1} {ratio 2} {ratio 3} {ratio 4}
+    {mirror 0} {mirror 1} {mirror 2} {mirror 3}
+}
+
+# Blocks are left-aligned. The M7 tub row is centred on the M5 rows around it,
+# so that all four devices share one centroid.
+set centred_on {stack sink}
+
+set ports {T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 PDH KB G VDDM VB VREF1 MID VREF2 VCCD VDD VSS}
+
+# Routing grid in um
+set track_pitch 0.6
+set track_width 0.28
+set stub_width 0.26
+set trunk_pitch 0.9
+set trunk_width 0.4
+set slot_gap 0.6
+set stripe_gap 2.4
+set region_gap 2.0
+set tub_margin 2.2
+set nwell_to_dnwell 4.6
+
+# Units are saved under build/layout so that their geometry can be read back
+file mkdir build/layout build/gds
+cd build/layout
+foreach old [glob -nocomplain *.mag] { file delete $old }
+snap internal
+
+proc um {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+proc grid {value} { return [expr {round($value * 200.0)}] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc erase_box {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    erase $layer
+}
+
+# Unit cells
+# Each unit is drawn alone without a guard ring, with its gate contact below
+# the channel. Terminal positions are read back from the saved cell.
+proc mag_rects {file layer} {
+    set rects {}
+    set inside 0
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {[lindex $line 1] eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect"} {
+            lappend rects [lmap value [lrange $line 1 4] {expr {$value * 0.005}}]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+array set unit_info {}
+foreach {unit generator w l} $unit_types {
+    load unit_$unit
+    set parameters [dict merge [sky130::sky130_fd_pr__${generator}_defaults] \
+        [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]]
+    sky130::sky130_fd_pr__${generator}_draw $parameters
+    save unit_$unit
+
+    set contacts [lsort -real -index 1 [mag_rects unit_$unit.mag viali]]
+    set gate [lindex $contacts 0]
+    set diffusion [lsort -real -index 0 [lrange $contacts 1 2]]
+    set source [lindex $diffusion 0]
+    set drain [lindex $diffusion 1]
+    set half 0
+    foreach layer {pdiff ndiff mvndiff pdiffc ndiffc mvndiffc} {
+        foreach rect [mag_rects unit_$unit.mag $layer] {
+            set half [expr {max($half, -[lindex $rect 0], [lindex $rect 2])}]
+        }
+    }
+    set gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
+    set unit_info($unit) [dict create half $half gate_y $gate_y \
+        source_x [expr {([lindex $source 0] + [lindex $source 2]) / 2}] \
+        drain_x [expr {([lindex $drain 0] + [lindex $drain 2]) / 2}] \
+        gate_x [expr {([lindex $gate 0] + [lindex $gate 2]) / 2}] \
+        top [expr {[lindex $source 3] - $gate_y}] \
+        contact_mid [expr {([lindex $source 1] + [lindex $source 3]) / 2 - $gate_y}] \
+        hv [string match *g5v0* $generator]]
+}
+
+# Common-centroid assignment
+# Slots are taken in point-symmetric pairs from the centre outwards. A device
+# with an odd count takes the centre slot, or one half of an inner pair.
+proc centroid {rows columns names counts} {
+    set slots {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set dx [expr {$c - ($columns - 1) / 2.0}]
+            set dy [expr {($r - ($rows - 1) / 2.0) * 2.5}]
+            lappend slots [list [expr {$dx * $dx + $dy * $dy}] $r $c]
+        }
+    }
+    set pairs {}
+    set centre {}
+    array set taken {}
+    foreach slot [lsort -real -index 0 $slots] {
+        lassign $slot distance r c
+        if {[info exists taken($r,$c)]} continue
+        set mr [expr {$rows - 1 - $r}]
+        set mc [expr {$columns - 1 - $c}]
+        set taken($r,$c) 1
+        set taken($mr,$mc) 1
+        if {$mr == $r && $mc == $c} {
+            set centre [list [list $r $c]]
+        } else {
+            lappend pairs [list [list $r $c] [list $mr $mc]]
+        }
+    }
+
+    set odd {}
+    foreach name $names count $counts {
+        if {$count % 2} { lappend odd $name }
+    }
+    set singles $centre
+    while {[llength $singles] < [llength $odd]} {
+        set singles [concat $singles [lindex $pairs 0]]
+        set pairs [lrange $pairs 1 end]
+    }
+    array set grid {}
+    foreach name $odd slot [lrange $singles 0 [expr {[llength $odd] - 1}]] {
+        set grid([join $slot ,]) $name
+    }
+
+    set total 0
+    foreach name $names count $counts {
+        set need($name) [expr {$count / 2}]
+        set done($name) 0
+        incr total $need($name)
+    }
+    set step 0
+    foreach pair $pairs {
+        incr step
+        set best ""
+        set best_score -1e9
+        foreach name $names {
+            if {$done($name) >= $need($name)} continue
+            set score [expr {$need($name) * double($step) / $total - $done($name)}]
+            if {$score > $best_score} {
+                set best $name
+                set best_score $score
+            }
+        }
+        if {$best eq ""} break
+        incr done($best)
+        foreach slot $pair { set grid([join $slot ,]) $best }
+    }
+
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend row [expr {[info exists grid($r,$c)] ? $grid($r,$c) : ""}]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# Rows of slots
+# A slot is {unit source drain gate body name}. Dummies have every terminal
+# on the body.
+array set device_info {}
+foreach {name unit count drain gate source body} $devices {
+    set device_info($name) [list $unit $count $drain $gate $source $body]
+}
+
+proc device_slot {name} {
+    global device_info
+    lassign $device_info($name) unit count drain gate source body
+    return [list $unit $source $drain $gate $body $name]
+}
+
+array set block_rows {}
+array set block_well {}
+foreach {block well body rows dummies names} $groups {
+    set counts [lmap name $names {lindex $device_info($name) 1}]
+    set total [tcl::mathop::+ {*}$counts]
+    set columns [expr {($total + $rows - 1) / $rows}]
+    set dummy_unit [lindex $device_info([lindex $names 0]) 0]
+    set dummy [list $dummy_unit $body $body $body $body dummy]
+    set block_well($block) [list $well $body]
+    set r 0
+    foreach row [centroid $rows $columns $names $counts] {
+        set slots {}
+        if {$dummies} { lappend slots $dummy }
+        foreach name $row {
+            lappend slots [expr {$name eq "" ? $dummy : [device_slot $name]}]
+        }
+        if {$dummies} { lappend slots $dummy }
+        set block_rows($block,$r) $slots
+        incr r
+    }
+}
+
+# Level shifters and transmission gates
+# Each shifter's own nets carry its array and bit, as in culvet_lvlshift.
+set block_rows(input,0) {}
+foreach array {1 2} output {VB VREF2} {
+    set row [expr {$array - 1}]
+    set load_row {}
+    set shift_row {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set in T${array}_$bit
+        set out S${array}_$bit
+        set outb S${array}B_$bit
+        set inb INB${array}_$bit
+        set segment D${array}_$bit
+        set shifter XLS${array}_$bit
+        lappend block_rows(input,0) [list shift_in_p VCCD $inb $in VCCD $shifter.XMIP]
+        lappend shift_row [list shift_in_n VSS $inb $in VSS $shifter.XMIN] \
+            [list shift_pull VSS $outb $in VSS $shifter.XMNA] \
+            [list shift_pull VSS $out $inb VSS $shifter.XMNB] \
+            [list gate_n $output $segment $out VSS XT${array}N_$bit]
+        lappend load_row [list shift_load VDD $outb $out VDD $shifter.XMPA] \
+            [list shift_load VDD $out $outb VDD $shifter.XMPB] \
+            [list gate_p $output $segment $outb VDD XT${array}P_$bit]
+    }
+    set block_rows(load,$row) $load_row
+    set block_rows(shift,$row) $shift_row
+}
+foreach name {MHC SWK KDP} { lappend block_rows(load,0) [device_slot $name] }
+lappend block_rows(shift,0) [device_slot KDN]
+set block_well(input) {nwell VCCD}
+set block_well(load) {nwell VDD}
+set block_well(shift) {psub VSS}
+
+# Row geometry
+# A slot's x range includes half a gap on each side; a change of body inside
+# a tub widens that gap to hold an n-well stripe.
+proc slot_width {slot} {
+    global unit_info slot_gap
+    return [expr {2 * [dict get $unit_info([lindex $slot 0]) half] + $slot_gap}]
+}
+
+proc row_edges {slots} {
+    global stripe_gap slot_gap
+    set x 0
+    set edges {}
+    set previous ""
+    foreach slot $slots {
+        set body [lindex $slot 4]
+        if {$previous ne "" && $body ne $previous} { set x [expr {$x + $stripe_gap - $slot_gap}] }
+        set width [slot_width $slot]
+        lappend edges [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width}]
+        set previous $body
+    }
+    return $edges
+}
+
+array set block_width {}
+foreach entry $floorplan {
+    lassign $entry block r
+    set edges [row_edges $block_rows($block,$r)]
+    set row_width($block,$r) [lindex $edges end 1]
+    set family [expr {[dict exists $centred_on $block] ? [dict get $centred_on $block] : $block}]
+    if {![info exists block_width($family)] || $row_width($block,$r) > $block_width($family)} {
+        set block_width($family) $row_width($block,$r)
+    }
+}
+
+puts "Floorplan, top row first"
+foreach entry [lreverse $floorplan] {
+    lassign $entry block r
+    puts [format "%-7s %d  %s" $block $r [join [lmap slot $block_rows($block,$r) {lindex $slot 5}]]]
+}
+
+load culvet_core
+snap internal
+
+# Placement and in-row wiring
+# Tracks on metal2 run under each row for gates and over it for sources and
+# drains. Every terminal drops a metal1 stub to its track through a via1.
+proc stub {x from to} {
+    global stub_width
+    paint_box metal1 [expr {$x - $stub_width / 2}] [expr {min($from, $to - 0.2)}] \
+        [expr {$x + $stub_width / 2}] [expr {max($from, $to + 0.2)}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$to - 0.13}] [expr {$x + 0.13}] [expr {$to + 0.13}]
+}
+
+set tracks {}
+set taps {}
+set wells {}
+set stripes {}
+set y 0
+set previous ""
+foreach entry $floorplan {
+    lassign $entry block r
+    lassign $block_well($block) well body
+    set slots $block_rows($block,$r)
+    set edges [row_edges $slots]
+
+    if {$previous ne "" && $previous ne $block_well($block)} {
+        set y [expr {$y + $region_gap}]
+        if {"dnwell" in [list $well [lindex $previous 0]]} {
+            set y [expr {$y + $tub_margin + 1.5}]
+        }
+        if {[lsort [list $well [lindex $previous 0]]] eq {dnwell nwell}} {
+            set y [expr {$y + $nwell_to_dnwell}]
+        }
+    }
+    set previous $block_well($block)
+
+    # Tap runs: slots of one body between stripes
+    set runs {}
+    set run_body ""
+    foreach slot $slots edge $edges {
+        if {[lindex $slot 4] ne $run_body} {
+            lappend runs [list [lindex $slot 4] [lindex $edge 0] [lindex $edge 1] $slot]
+            set run_body [lindex $slot 4]
+        } else {
+            lset runs end 2 [lindex $edge 1]
+        }
+    }
+    set striped [expr {[llength $runs] > 1}]
+
+    set gate_nets {}
+    set side_nets {}
+    set tallest 0
+    foreach slot $slots {
+        lassign $slot unit source drain gate
+        if {$gate ni $gate_nets} { lappend gate_nets $gate }
+        foreach net [list $source $drain] {
+            if {$net ni $side_nets} { lappend side_nets $net }
+        }
+        set tallest [expr {max($tallest, [dict get $unit_info($unit) top])}]
+    }
+    if {$striped} {
+        foreach run $runs {
+            if {[lindex $run 0] ni $gate_nets} { lappend gate_nets [lindex $run 0] }
+        }
+    }
+
+    set tap_y [expr {$y + 0.5}]
+    set gate_track_y [expr {$tap_y + 1.0}]
+    set gate_y [expr {$gate_track_y + ([llength $gate_nets] - 1) * $track_pitch + 0.9}]
+    set side_track_y [expr {$gate_y + $tallest + 0.9}]
+
+    array unset track_y
+    foreach net $gate_nets k [lsearch -all $gate_nets *] {
+        set track_y(gate,$net) [expr {$gate_track_y + $k * $track_pitch}]
+    }
+    foreach net $side_nets k [lsearch -all $side_nets *] {
+        set track_y(side,$net) [expr {$side_track_y + $k * $track_pitch}]
+    }
+    array unset reach
+
+    set family [expr {[dict exists $centred_on $block] ? [dict get $centred_on $block] : $block}]
+    set row_left [expr {($block_width($family) - $row_width($block,$r)) / 2}]
+    foreach slot $slots edge $edges {
+        lassign $slot unit source drain gate
+        set info $unit_info($unit)
+        set origin_x [expr {$row_left + ([lindex $edge 0] + [lindex $edge 1]) / 2}]
+        box values [grid $origin_x] [grid $gate_y] [grid $origin_x] [grid $gate_y]
+        getcell unit_$unit child 0um [um [dict get $info gate_y]]um
+
+        foreach kind {source drain} net [list $source $drain] {
+            set x [expr {$origin_x + [dict get $info ${kind}_x]}]
+            stub $x [expr {$gate_y + [dict get $info contact_mid]}] $track_y(side,$net)
+            lappend reach(side,$net) $x
+        }
+        set x [expr {$origin_x + [dict get $info gate_x]}]
+        stub $x $gate_y $track_y(gate,$gate)
+        lappend reach(gate,$gate) $x
+    }
+    set row_right [expr {$row_left + $row_width($block,$r)}]
+
+    # Striped rows tie each p-well island to its body track from the source
+    # column of its first unit, which is clear of the gate stubs below the
+    # channel.
+    set bottom [expr {$tap_y - 0.3}]
+    set device_top [expr {$gate_y + $tallest}]
+    foreach run $runs k [lsearch -all $runs *] {
+        lassign $run run_body left right slot
+        set left [expr {$row_left + $left}]
+        set right [expr {$row_left + $right}]
+        if {$striped} {
+            set x [expr {$left + [slot_width $slot] / 2 + [dict get $unit_info([lindex $slot 0]) source_x]}]
+            stub $x $tap_y $track_y(gate,$run_body)
+            lappend reach(gate,$run_body) $x
+            lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] 0]
+        } else {
+            lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] 1]
+        }
+        if {$k > 0} { lappend stripes [list $block [expr {$left - ($stripe_gap - $slot_gap) / 2}]] }
+    }
+
+    foreach key [array names reach] {
+        set net [lindex [split $key ,] 1]
+        set xs [lsort -real $reach($key)]
+        lappend tracks [list $net $track_y($key) [lindex $xs 0] [lindex $xs end]]
+    }
+
+    lappend wells [list $well $body $block $row_left $row_right $bottom $device_top]
+    set y [expr {$side_track_y + ([llength $side_nets] - 1) * $track_pitch + 0.6}]
+}
+
+# Wells
+# One n-well over each p-channel block, and one deep n-well tub over each
+# isolated block. A tub's n-well ring and deep n-well are tied to the block's
+# own body, never to VDD, to keep the supply off the outputs.
+array unset extent
+foreach entry $wells {
+    lassign $entry well body block left right bottom top
+    if {[info exists extent($block)]} {
+        lassign $extent($block) - - l b r t
+        set extent($block) [list $well $body [expr {min($l, $left)}] [expr {min($b, $bottom)}] \
+            [expr {max($r, $right)}] [expr {max($t, $top)}]]
+    } else {
+        set extent($block) [list $well $body $left $bottom $right $top]
+    }
+}
+foreach block [lsort [array names extent]] {
+    lassign $extent($block) well body left bottom right top
+    if {$well eq "nwell"} {
+        paint_box nwell [expr {$left - 0.6}] [expr {$bottom - 0.5}] [expr {$right + 0.6}] [expr {$top + 0.5}]
+    } elseif {$well eq "dnwell"} {
+        set dl [expr {$left - $tub_margin}]
+        set db [expr {$bottom - $tub_margin}]
+        set dr [expr {$right + $tub_margin}]
+        set dt [expr {$top + $tub_margin}]
+        paint_box dnwell $dl $db $dr $dt
+        paint_box nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] [expr {$dr + 0.4}] [expr {$dt + 0.4}]
+        erase_box nwell [expr {$dl + 1.03}] [expr {$db + 1.03}] [expr {$dr - 1.03}] [expr {$dt - 1.03}]
+        foreach stripe $stripes {
+            lassign $stripe stripe_block x
+            if {$stripe_block eq $block} { paint_box nwell [expr {$x - 0.45}] $db [expr {$x + 0.45}] $dt }
+        }
+        lappend taps [list ring $body [expr {$db + 0.3}] $dl $dr 1]
+    }
+}
+
+# Taps
+# A strip of substrate or well contacts under every row, and one along the
+# bottom of each tub ring.
+array set tap_types {
+    nwell  {nsd nsc}
+    ring   {nsd nsc}
+    psub   {psd psc}
+    dnwell {psd psc}
+    hvpsub {mvpsd mvpsc}
+}
+set tap_strips {}
+foreach tap $taps {
+    lassign $tap well body tap_y left right trunked
+    lassign $tap_types($well) diffusion contact
+    paint_box $diffusion $left [expr {$tap_y - 0.3}] $right [expr {$tap_y + 0.3}]
+    paint_box $contact [expr {$left + 0.2}] [expr {$tap_y - 0.085}] [expr {$right - 0.2}] [expr {$tap_y + 0.085}]
+    paint_box locali [expr {$left + 0.1}] [expr {$tap_y - 0.15}] [expr {$right - 0.1}] [expr {$tap_y + 0.15}]
+    paint_box viali [expr {$left + 0.2}] [expr {$tap_y - 0.085}] [expr {$right - 0.2}] [expr {$tap_y + 0.085}]
+    paint_box metal1 [expr {$left + 0.15}] [expr {$tap_y - 0.175}] [expr {$right - 0.15}] [expr {$tap_y + 0.175}]
+    if {$trunked} { lappend tap_strips [list $body $tap_y [expr {$left + 0.15}] [expr {$right - 0.15}]] }
+}
+
+# Trunks
+# Every net with more than one track or tap, and every port, gets a vertical
+# metal3 trunk. Ports line up at the left edge. Other trunks sit just left of
+# their first connection, over the rows, moved left where another trunk's
+# span is in the way.
+array unset span
+array unset first_x
+foreach item [concat $tracks $tap_strips] {
+    lassign $item net level left
+    lappend span($net) $level
+    if {![info exists first_x($net)] || $left < $first_x($net)} { set first_x($net) $left }
+}
+set port_trunks {}
+set local_trunks {}
+foreach net [lsort [array names span]] {
+    set low [tcl::mathfunc::min {*}$span($net)]
+    set high [expr {max([tcl::mathfunc::max {*}$span($net)], $low + 0.5)}]
+    if {$net in $ports} {
+        lappend port_trunks [list $net $low $high]
+    } elseif {[llength $span($net)] > 1} {
+        lappend local_trunks [list $net $low $high]
+    }
+}
+
+set placed {}
+proc clear_at {x low high} {
+    global placed trunk_pitch
+    foreach trunk $placed {
+        lassign $trunk other_x other_low other_high
+        if {abs($other_x - $x) < $trunk_pitch - 0.01 && $other_low < $high + 1.0 && $other_high > $low - 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+array unset trunk_x
+set column 0
+foreach trunk [lsort -index 0 $port_trunks] {
+    lassign $trunk net low high
+    set x [expr {-3.0 - $column * $trunk_pitch}]
+    incr column
+    set trunk_x($net) $x
+    lappend placed [list $x $low $high]
+}
+foreach trunk [lsort -real -decreasing -index 3 [lmap t $local_trunks {list {*}$t [expr {[lindex $t 2] - [lindex $t 1]}]}]] {
+    lassign $trunk net low high
+    set x [expr {$first_x($net) - 0.6}]
+    while {![clear_at $x $low $high]} { set x [expr {$x - $trunk_pitch / 3}] }
+    set trunk_x($net) $x
+    lappend placed [list $x $low $high]
+}
+foreach net [array names trunk_x] {
+    set low [tcl::mathfunc::min {*}$span($net)]
+    set high [expr {max([tcl::mathfunc::max {*}$span($net)], $low + 0.5)}]
+    set x $trunk_x($net)
+    paint_box metal3 [expr {$x - $trunk_width / 2}] [expr {$low - 0.3}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.3}]
+    set trunk_top($net) [expr {$high + 0.3}]
+}
+
+proc via_stack {x y from} {
+    if {$from eq "metal1"} {
+        paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+    }
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+foreach track $tracks {
+    lassign $track net level left right
+    if {[info exists trunk_x($net)]} {
+        set left [expr {min($left, $trunk_x($net))}]
+        set right [expr {max($right, $trunk_x($net))}]
+        via_stack $trunk_x($net) $level metal2
+    }
+    paint_box metal2 [expr {$left - 0.2}] [expr {$level - $track_width / 2}] [expr {$right + 0.2}] [expr {$level + $track_width / 2}]
+}
+foreach strip $tap_strips {
+    lassign $strip net tap_y left right
+    set x $trunk_x($net)
+    paint_box metal1 [expr {min($left, $x - 0.2)}] [expr {$tap_y - 0.175}] [expr {max($right, $x + 0.2)}] [expr {$tap_y + 0.175}]
+    via_stack $x $tap_y metal1
+}
+
+# Ports
+set index 0
+foreach net $ports {
+    incr index
+    set x $trunk_x($net)
+    box values [grid [expr {$x - $trunk_width / 2}]] [grid [expr {$trunk_top($net) - 0.6}]] \
+        [grid [expr {$x + $trunk_width / 2}]] [grid $trunk_top($net)]
+    label $net c metal3
+    port make $index
+}
+
+save culvet_core
+gds write ../gds/culvet_core.gds
+quit -noprompt
