@@ -80,7 +80,7 @@ set centred_on {stack sink}
 
 set ports {T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 PDH KB G VDDM VB VREF1 MID VREF2 VCCD VDD VSS}
 
-# Routing grid in um
+# Spacings in um
 set track_pitch 0.6
 set track_width 0.28
 set stub_width 0.26
@@ -154,8 +154,7 @@ foreach {unit generator w l} $unit_types {
         drain_x [expr {([lindex $drain 0] + [lindex $drain 2]) / 2}] \
         gate_x [expr {([lindex $gate 0] + [lindex $gate 2]) / 2}] \
         top [expr {[lindex $source 3] - $gate_y}] \
-        contact_mid [expr {([lindex $source 1] + [lindex $source 3]) / 2 - $gate_y}] \
-        hv [string match *g5v0* $generator]]
+        contact_mid [expr {([lindex $source 1] + [lindex $source 3]) / 2 - $gate_y}]]
 }
 
 # Common-centroid assignment
@@ -305,8 +304,8 @@ set block_well(load) {nwell VDD}
 set block_well(shift) {psub VSS}
 
 # Row geometry
-# A slot's x range includes half a gap on each side; a change of body inside
-# a tub widens that gap to hold an n-well stripe.
+# A slot's x range includes half a gap on each side. Where the body changes
+# inside a tub, the gap is widened to hold an n-well stripe.
 proc slot_width {slot} {
     global unit_info slot_gap
     return [expr {2 * [dict get $unit_info([lindex $slot 0]) half] + $slot_gap}]
@@ -345,12 +344,146 @@ foreach entry [lreverse $floorplan] {
     puts [format "%-7s %d  %s" $block $r [join [lmap slot $block_rows($block,$r) {lindex $slot 5}]]]
 }
 
-load culvet_core
-snap internal
+# Placement
+# Slot positions, terminals and tap runs of every row, before any height is
+# known. A terminal is {side net x from}: side is gate (tracks under the row)
+# or side (tracks over it, for sources and drains), and its stub starts at
+# from above the gate contacts, or at the tap strip.
+array set row_terminals {}
+array set row_units {}
+array set row_runs {}
+array set net_rows {}
+array set first_x {}
+set index 0
+foreach entry $floorplan {
+    lassign $entry block r
+    set slots $block_rows($block,$r)
+    set edges [row_edges $slots]
+    set family [expr {[dict exists $centred_on $block] ? [dict get $centred_on $block] : $block}]
+    set row_left($index) [expr {($block_width($family) - $row_width($block,$r)) / 2}]
+    set terminals {}
+    set units {}
+    foreach slot $slots edge $edges {
+        lassign $slot unit source drain gate
+        set info $unit_info($unit)
+        set origin_x [expr {$row_left($index) + ([lindex $edge 0] + [lindex $edge 1]) / 2}]
+        lappend units [list $unit $origin_x]
+        set contact [dict get $info contact_mid]
+        lappend terminals [list side $source [expr {$origin_x + [dict get $info source_x]}] $contact] \
+            [list side $drain [expr {$origin_x + [dict get $info drain_x]}] $contact] \
+            [list gate $gate [expr {$origin_x + [dict get $info gate_x]}] 0]
+    }
 
-# Placement and in-row wiring
-# Tracks on metal2 run under each row for gates and over it for sources and
-# drains. Every terminal drops a metal1 stub to its track through a via1.
+    # Tap runs: slots of one body between n-well stripes. Striped rows tie
+    # each p-well island to its body track from the source column of its
+    # first unit, which is clear of the gate stubs below the channel.
+    set runs {}
+    set run_body ""
+    foreach slot $slots edge $edges {
+        set left [expr {$row_left($index) + [lindex $edge 0]}]
+        set right [expr {$row_left($index) + [lindex $edge 1]}]
+        if {[lindex $slot 4] ne $run_body} {
+            set run_body [lindex $slot 4]
+            set x [expr {($left + $right) / 2 + [dict get $unit_info([lindex $slot 0]) source_x]}]
+            lappend runs [list $run_body $left $right $x]
+        } else {
+            lset runs end 2 $right
+        }
+    }
+    if {[llength $runs] > 1} {
+        foreach run $runs { lappend terminals [list gate [lindex $run 0] [lindex $run 3] tap] }
+    }
+
+    foreach terminal $terminals {
+        lassign $terminal side net x
+        lappend net_rows($net) [list $index $side]
+        if {![info exists first_x($net)] || $x < $first_x($net)} { set first_x($net) $x }
+    }
+    if {[llength $runs] == 1} {
+        set body [lindex $runs 0 0]
+        lappend net_rows($body) [list $index tap]
+        set left [lindex $runs 0 1]
+        if {![info exists first_x($body)] || $left < $first_x($body)} { set first_x($body) $left }
+    }
+    set row_terminals($index) $terminals
+    set row_units($index) $units
+    set row_runs($index) $runs
+    incr index
+}
+
+# Tub rings are tapped along their bottom edge, next to the tub's first row.
+set index 0
+set seen {}
+foreach entry $floorplan {
+    lassign $entry block r
+    lassign $block_well($block) well body
+    if {$well eq "dnwell" && $block ni $seen} {
+        lappend seen $block
+        lappend net_rows($body) [list $index ring]
+    }
+    incr index
+}
+
+# Trunks
+# Every net that reaches more than one track or tap, and every port, gets a
+# vertical metal3 trunk. Ports line up at the left edge. Other trunks sit just
+# left of their first terminal, over the rows, and move left where another
+# trunk crosses the same rows.
+set placed {}
+proc clear_at {x low high} {
+    global placed trunk_pitch
+    foreach trunk $placed {
+        lassign $trunk other_x other_low other_high
+        if {abs($other_x - $x) < $trunk_pitch - 0.01 && $other_low <= $high + 1 && $other_high >= $low - 1} {
+            return 0
+        }
+    }
+    return 1
+}
+
+array unset trunk_x
+set column 0
+foreach net [lsort $ports] {
+    set indices [lmap item $net_rows($net) {lindex $item 0}]
+    set x [expr {-3.0 - $column * $trunk_pitch}]
+    incr column
+    set trunk_x($net) $x
+    lappend placed [list $x [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
+}
+set locals {}
+foreach net [lsort [array names net_rows]] {
+    if {$net in $ports || [llength [lsort -unique $net_rows($net)]] < 2} continue
+    set indices [lmap item $net_rows($net) {lindex $item 0}]
+    set low [tcl::mathfunc::min {*}$indices]
+    set high [tcl::mathfunc::max {*}$indices]
+    lappend locals [list $net $low $high [expr {$high - $low}]]
+}
+foreach trunk [lsort -integer -decreasing -index 3 $locals] {
+    lassign $trunk net low high
+    set x [expr {$first_x($net) - 0.6}]
+    for {set step 0} {$step < 1000 && ![clear_at $x $low $high]} {incr step} {
+        set x [expr {$x - $trunk_pitch / 3}]
+    }
+    set trunk_x($net) $x
+    lappend placed [list $x $low $high]
+}
+
+# Track levels
+# Tracks of one side share a level where their spans, trunk included, leave
+# room between them.
+proc pack {spans} {
+    set levels {}
+    set level_of {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set k 0
+        while {$k < [llength $levels] && [lindex $levels $k] > $left - 0.7} { incr k }
+        if {$k == [llength $levels]} { lappend levels $right } else { lset levels $k $right }
+        dict set level_of $net $k
+    }
+    return [list [llength $levels] $level_of]
+}
+
 proc stub {x from to} {
     global stub_width
     paint_box metal1 [expr {$x - $stub_width / 2}] [expr {min($from, $to - 0.2)}] \
@@ -358,17 +491,22 @@ proc stub {x from to} {
     paint_box via1 [expr {$x - 0.13}] [expr {$to - 0.13}] [expr {$x + 0.13}] [expr {$to + 0.13}]
 }
 
+load culvet_core
+snap internal
+
+# Rows and in-row wiring
+# Tracks on metal2 run under each row for gates and over it for sources and
+# drains. Every terminal drops a metal1 stub to its track through a via1.
 set tracks {}
 set taps {}
 set wells {}
 set stripes {}
 set y 0
 set previous ""
+set index 0
 foreach entry $floorplan {
     lassign $entry block r
     lassign $block_well($block) well body
-    set slots $block_rows($block,$r)
-    set edges [row_edges $slots]
 
     if {$previous ne "" && $previous ne $block_well($block)} {
         set y [expr {$y + $region_gap}]
@@ -381,98 +519,61 @@ foreach entry $floorplan {
     }
     set previous $block_well($block)
 
-    # Tap runs: slots of one body between stripes
-    set runs {}
-    set run_body ""
-    foreach slot $slots edge $edges {
-        if {[lindex $slot 4] ne $run_body} {
-            lappend runs [list [lindex $slot 4] [lindex $edge 0] [lindex $edge 1] $slot]
-            set run_body [lindex $slot 4]
-        } else {
-            lset runs end 2 [lindex $edge 1]
-        }
+    array unset reach
+    foreach terminal $row_terminals($index) {
+        lassign $terminal side net x
+        lappend reach($side,$net) $x
     }
-    set striped [expr {[llength $runs] > 1}]
+    foreach side {gate side} {
+        set spans {}
+        foreach key [array names reach $side,*] {
+            set net [lindex [split $key ,] 1]
+            set xs $reach($key)
+            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        lassign [pack $spans] levels($side) level_of($side)
+    }
 
-    set gate_nets {}
-    set side_nets {}
     set tallest 0
-    foreach slot $slots {
-        lassign $slot unit source drain gate
-        if {$gate ni $gate_nets} { lappend gate_nets $gate }
-        foreach net [list $source $drain] {
-            if {$net ni $side_nets} { lappend side_nets $net }
-        }
-        set tallest [expr {max($tallest, [dict get $unit_info($unit) top])}]
+    foreach unit $row_units($index) {
+        set tallest [expr {max($tallest, [dict get $unit_info([lindex $unit 0]) top])}]
     }
-    if {$striped} {
-        foreach run $runs {
-            if {[lindex $run 0] ni $gate_nets} { lappend gate_nets [lindex $run 0] }
-        }
-    }
-
     set tap_y [expr {$y + 0.5}]
     set gate_track_y [expr {$tap_y + 1.0}]
-    set gate_y [expr {$gate_track_y + ([llength $gate_nets] - 1) * $track_pitch + 0.9}]
+    set gate_y [expr {$gate_track_y + ($levels(gate) - 1) * $track_pitch + 0.9}]
     set side_track_y [expr {$gate_y + $tallest + 0.9}]
+    set base(gate) $gate_track_y
+    set base(side) $side_track_y
 
-    array unset track_y
-    foreach net $gate_nets k [lsearch -all $gate_nets *] {
-        set track_y(gate,$net) [expr {$gate_track_y + $k * $track_pitch}]
-    }
-    foreach net $side_nets k [lsearch -all $side_nets *] {
-        set track_y(side,$net) [expr {$side_track_y + $k * $track_pitch}]
-    }
-    array unset reach
-
-    set family [expr {[dict exists $centred_on $block] ? [dict get $centred_on $block] : $block}]
-    set row_left [expr {($block_width($family) - $row_width($block,$r)) / 2}]
-    foreach slot $slots edge $edges {
-        lassign $slot unit source drain gate
-        set info $unit_info($unit)
-        set origin_x [expr {$row_left + ([lindex $edge 0] + [lindex $edge 1]) / 2}]
+    foreach unit $row_units($index) {
+        lassign $unit name origin_x
         box values [grid $origin_x] [grid $gate_y] [grid $origin_x] [grid $gate_y]
-        getcell unit_$unit child 0um [um [dict get $info gate_y]]um
-
-        foreach kind {source drain} net [list $source $drain] {
-            set x [expr {$origin_x + [dict get $info ${kind}_x]}]
-            stub $x [expr {$gate_y + [dict get $info contact_mid]}] $track_y(side,$net)
-            lappend reach(side,$net) $x
-        }
-        set x [expr {$origin_x + [dict get $info gate_x]}]
-        stub $x $gate_y $track_y(gate,$gate)
-        lappend reach(gate,$gate) $x
+        getcell unit_$name child 0um [um [dict get $unit_info($name) gate_y]]um
     }
-    set row_right [expr {$row_left + $row_width($block,$r)}]
+    foreach terminal $row_terminals($index) {
+        lassign $terminal side net x from
+        set level [expr {$base($side) + [dict get $level_of($side) $net] * $track_pitch}]
+        stub $x [expr {$from eq "tap" ? $tap_y : $gate_y + $from}] $level
+    }
+    foreach key [array names reach] {
+        lassign [split $key ,] side net
+        set xs [lsort -real $reach($key)]
+        set level [expr {$base($side) + [dict get $level_of($side) $net] * $track_pitch}]
+        lappend tracks [list $net $level [lindex $xs 0] [lindex $xs end]]
+    }
 
-    # Striped rows tie each p-well island to its body track from the source
-    # column of its first unit, which is clear of the gate stubs below the
-    # channel.
-    set bottom [expr {$tap_y - 0.3}]
-    set device_top [expr {$gate_y + $tallest}]
+    set runs $row_runs($index)
     foreach run $runs k [lsearch -all $runs *] {
-        lassign $run run_body left right slot
-        set left [expr {$row_left + $left}]
-        set right [expr {$row_left + $right}]
-        if {$striped} {
-            set x [expr {$left + [slot_width $slot] / 2 + [dict get $unit_info([lindex $slot 0]) source_x]}]
-            stub $x $tap_y $track_y(gate,$run_body)
-            lappend reach(gate,$run_body) $x
-            lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] 0]
-        } else {
-            lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] 1]
-        }
+        lassign $run run_body left right
+        lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] [expr {[llength $runs] == 1}]]
         if {$k > 0} { lappend stripes [list $block [expr {$left - ($stripe_gap - $slot_gap) / 2}]] }
     }
 
-    foreach key [array names reach] {
-        set net [lindex [split $key ,] 1]
-        set xs [lsort -real $reach($key)]
-        lappend tracks [list $net $track_y($key) [lindex $xs 0] [lindex $xs end]]
-    }
-
-    lappend wells [list $well $body $block $row_left $row_right $bottom $device_top]
-    set y [expr {$side_track_y + ([llength $side_nets] - 1) * $track_pitch + 0.6}]
+    set row_right [expr {$row_left($index) + $row_width($block,$r)}]
+    lappend wells [list $well $body $block $row_left($index) $row_right [expr {$tap_y - 0.3}] [expr {$gate_y + $tallest}]]
+    set y [expr {$side_track_y + ($levels(side) - 1) * $track_pitch + 0.6}]
+    incr index
 }
 
 # Wells
@@ -480,6 +581,7 @@ foreach entry $floorplan {
 # isolated block. A tub's n-well ring and deep n-well are tied to the block's
 # own body, never to VDD, to keep the supply off the outputs.
 array unset extent
+set block_order {}
 foreach entry $wells {
     lassign $entry well body block left right bottom top
     if {[info exists extent($block)]} {
@@ -487,10 +589,11 @@ foreach entry $wells {
         set extent($block) [list $well $body [expr {min($l, $left)}] [expr {min($b, $bottom)}] \
             [expr {max($r, $right)}] [expr {max($t, $top)}]]
     } else {
+        lappend block_order $block
         set extent($block) [list $well $body $left $bottom $right $top]
     }
 }
-foreach block [lsort [array names extent]] {
+foreach block $block_order {
     lassign $extent($block) well body left bottom right top
     if {$well eq "nwell"} {
         paint_box nwell [expr {$left - 0.6}] [expr {$bottom - 0.5}] [expr {$right + 0.6}] [expr {$top + 0.5}]
@@ -532,66 +635,7 @@ foreach tap $taps {
     if {$trunked} { lappend tap_strips [list $body $tap_y [expr {$left + 0.15}] [expr {$right - 0.15}]] }
 }
 
-# Trunks
-# Every net with more than one track or tap, and every port, gets a vertical
-# metal3 trunk. Ports line up at the left edge. Other trunks sit just left of
-# their first connection, over the rows, moved left where another trunk's
-# span is in the way.
-array unset span
-array unset first_x
-foreach item [concat $tracks $tap_strips] {
-    lassign $item net level left
-    lappend span($net) $level
-    if {![info exists first_x($net)] || $left < $first_x($net)} { set first_x($net) $left }
-}
-set port_trunks {}
-set local_trunks {}
-foreach net [lsort [array names span]] {
-    set low [tcl::mathfunc::min {*}$span($net)]
-    set high [expr {max([tcl::mathfunc::max {*}$span($net)], $low + 0.5)}]
-    if {$net in $ports} {
-        lappend port_trunks [list $net $low $high]
-    } elseif {[llength $span($net)] > 1} {
-        lappend local_trunks [list $net $low $high]
-    }
-}
-
-set placed {}
-proc clear_at {x low high} {
-    global placed trunk_pitch
-    foreach trunk $placed {
-        lassign $trunk other_x other_low other_high
-        if {abs($other_x - $x) < $trunk_pitch - 0.01 && $other_low < $high + 1.0 && $other_high > $low - 1.0} {
-            return 0
-        }
-    }
-    return 1
-}
-
-array unset trunk_x
-set column 0
-foreach trunk [lsort -index 0 $port_trunks] {
-    lassign $trunk net low high
-    set x [expr {-3.0 - $column * $trunk_pitch}]
-    incr column
-    set trunk_x($net) $x
-    lappend placed [list $x $low $high]
-}
-foreach trunk [lsort -real -decreasing -index 3 [lmap t $local_trunks {list {*}$t [expr {[lindex $t 2] - [lindex $t 1]}]}]] {
-    lassign $trunk net low high
-    set x [expr {$first_x($net) - 0.6}]
-    while {![clear_at $x $low $high]} { set x [expr {$x - $trunk_pitch / 3}] }
-    set trunk_x($net) $x
-    lappend placed [list $x $low $high]
-}
-foreach net [array names trunk_x] {
-    set low [tcl::mathfunc::min {*}$span($net)]
-    set high [expr {max([tcl::mathfunc::max {*}$span($net)], $low + 0.5)}]
-    set x $trunk_x($net)
-    paint_box metal3 [expr {$x - $trunk_width / 2}] [expr {$low - 0.3}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.3}]
-    set trunk_top($net) [expr {$high + 0.3}]
-}
-
+# Metal2 tracks and trunk contacts
 proc via_stack {x y from} {
     if {$from eq "metal1"} {
         paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -600,12 +644,14 @@ proc via_stack {x y from} {
     paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+array unset span
 foreach track $tracks {
     lassign $track net level left right
     if {[info exists trunk_x($net)]} {
         set left [expr {min($left, $trunk_x($net))}]
         set right [expr {max($right, $trunk_x($net))}]
         via_stack $trunk_x($net) $level metal2
+        lappend span($net) $level
     }
     paint_box metal2 [expr {$left - 0.2}] [expr {$level - $track_width / 2}] [expr {$right + 0.2}] [expr {$level + $track_width / 2}]
 }
@@ -614,6 +660,14 @@ foreach strip $tap_strips {
     set x $trunk_x($net)
     paint_box metal1 [expr {min($left, $x - 0.2)}] [expr {$tap_y - 0.175}] [expr {max($right, $x + 0.2)}] [expr {$tap_y + 0.175}]
     via_stack $x $tap_y metal1
+    lappend span($net) $tap_y
+}
+foreach net [array names trunk_x] {
+    set low [tcl::mathfunc::min {*}$span($net)]
+    set high [expr {max([tcl::mathfunc::max {*}$span($net)], $low + 0.5)}]
+    set x $trunk_x($net)
+    paint_box metal3 [expr {$x - $trunk_width / 2}] [expr {$low - 0.3}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.3}]
+    set trunk_top($net) [expr {$high + 0.3}]
 }
 
 # Ports
