@@ -67,7 +67,7 @@ set groups {
 
 # Rows from bottom to top: block and row index
 set floorplan {
-    {input 0} {load 0} {load 1} {shift 0} {shift 1}
+    {input 0} {load 0} {shift 0}
     {kick 0} {thick 0}
     {sink 0} {stack 0} {sink 1}
     {ratio 0} {ratio 1} {ratio 2} {ratio 3} {ratio 4}
@@ -160,19 +160,21 @@ foreach {unit generator w l} $unit_types {
 # Common-centroid assignment
 # Slots are taken in point-symmetric pairs from the centre outwards. A device
 # with an odd count takes the centre slot, or one half of an inner pair.
+# Slots at one distance are taken in checkerboard order, which interleaves
+# two devices along a row instead of giving each one half of it.
 proc centroid {rows columns names counts} {
     set slots {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set dx [expr {$c - ($columns - 1) / 2.0}]
             set dy [expr {($r - ($rows - 1) / 2.0) * 2.5}]
-            lappend slots [list [expr {$dx * $dx + $dy * $dy}] $r $c]
+            lappend slots [list [expr {$dx * $dx + $dy * $dy}] $r $c [expr {($r + $c) % 2}]]
         }
     }
     set pairs {}
     set centre {}
     array set taken {}
-    foreach slot [lsort -real -index 0 $slots] {
+    foreach slot [lsort -real -index 0 [lsort -integer -index 3 $slots]] {
         lassign $slot distance r c
         if {[info exists taken($r,$c)]} continue
         set mr [expr {$rows - 1 - $r}]
@@ -273,11 +275,8 @@ foreach {block well body rows dummies names} $groups {
 
 # Level shifters and transmission gates
 # Each shifter's own nets carry its array and bit, as in culvet_lvlshift.
-set block_rows(input,0) {}
+foreach block {input load shift} { set block_rows($block,0) {} }
 foreach array {1 2} output {VB VREF2} {
-    set row [expr {$array - 1}]
-    set load_row {}
-    set shift_row {}
     for {set bit 0} {$bit < 4} {incr bit} {
         set in T${array}_$bit
         set out S${array}_$bit
@@ -286,16 +285,14 @@ foreach array {1 2} output {VB VREF2} {
         set segment D${array}_$bit
         set shifter XLS${array}_$bit
         lappend block_rows(input,0) [list shift_in_p VCCD $inb $in VCCD $shifter.XMIP]
-        lappend shift_row [list shift_in_n VSS $inb $in VSS $shifter.XMIN] \
+        lappend block_rows(shift,0) [list shift_in_n VSS $inb $in VSS $shifter.XMIN] \
             [list shift_pull VSS $outb $in VSS $shifter.XMNA] \
             [list shift_pull VSS $out $inb VSS $shifter.XMNB] \
             [list gate_n $output $segment $out VSS XT${array}N_$bit]
-        lappend load_row [list shift_load VDD $outb $out VDD $shifter.XMPA] \
+        lappend block_rows(load,0) [list shift_load VDD $outb $out VDD $shifter.XMPA] \
             [list shift_load VDD $out $outb VDD $shifter.XMPB] \
             [list gate_p $output $segment $outb VDD XT${array}P_$bit]
     }
-    set block_rows(load,$row) $load_row
-    set block_rows(shift,$row) $shift_row
 }
 foreach name {MHC SWK KDP} { lappend block_rows(load,0) [device_slot $name] }
 lappend block_rows(shift,0) [device_slot KDN]
