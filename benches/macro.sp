@@ -1,7 +1,4 @@
 * Culvet macro: wake-up, trim step, VDD dip and power-down
-.include $ROOT/cells/culvet_analog.spice
-.include $ROOT/benches/common/seq.inc
-.model culvet_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/culvet_seq.vvp"] delay=1n
 
 * supplies
 * VDD dips to 0.9 V at 1100 us with PD low.
@@ -21,29 +18,20 @@ vlow low 0 0
 vhigh high 0 {vccd}
 vtrim1_rise trim1_rise 0 pwl(0 0 540u 0 540.02u {vccd})
 vtrim1_fall trim1_fall 0 pwl(0 {vccd} 540u {vccd} 540.02u 0)
-rtrim10 trim1_rise trim10 1k
-rtrim11 low trim11 1k
-rtrim12 trim1_rise trim12 1k
-rtrim13 trim1_fall trim13 1k
-rtrim20 low trim20 1k
-rtrim21 low trim21 1k
-rtrim22 low trim22 1k
-rtrim23 high trim23 1k
+rtrim1_0 trim1_rise trim1_0 1k
+rtrim1_1 low trim1_1 1k
+rtrim1_2 trim1_rise trim1_2 1k
+rtrim1_3 trim1_fall trim1_3 1k
+rtrim2_0 low trim2_0 1k
+rtrim2_1 low trim2_1 1k
+rtrim2_2 low trim2_2 1k
+rtrim2_3 high trim2_3 1k
 
-* sequencer and analog macro
-xseq vccd 0 pd clk trim10 trim11 trim12 trim13 trim20 trim21 trim22 trim23
-+ loop_ok rdy boost_en replica_en t10 t11 t12 t13 t20 t21 t22 t23 culvet_seq_ana vccd={vccd}
-xdut pd replica_en boost_en t10 t11 t12 t13 t20 t21 t22 t23 vref1 vref2 loop_ok vccd vdd 0 culvet_analog
-
-* output loads
-xcap1 vref1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap2 vref2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xnext1 0 vref1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext2 0 vref2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-crdy rdy 0 20f
+.include $ROOT/benches/common/macro.inc
+.include $ROOT/benches/common/sequencer.inc
 
 .control
-save v(vccd) v(t13) v(rdy) v(vref1) v(vref2)
+save v(vccd) v(t1_3) v(vref_rdy) v(vref1) v(vref2)
 tran 0.5u 2000u
 
 let supply_v = v(vccd)[0]
@@ -54,7 +42,7 @@ let valid = 1
 * The sequencer holds code 8 in reset, so T1Q_3 is high from the start unless
 * d_cosim never loaded the .vvp file (every output then stays at 0).
 let code_start_v = -1
-meas tran code_start_v find v(t13) at=5u
+meas tran code_start_v find v(t1_3) at=5u
 if code_start_v < half_v
   echo "T1Q_3 is low in reset, the sequencer did not run, no figures"
   let valid = 0
@@ -62,7 +50,7 @@ end
 
 * wake-up with codes 8/8
 let rdy_rise_s = -1
-meas tran rdy_rise_s when v(rdy)=$&half_v rise=1 from=20u to=540u
+meas tran rdy_rise_s when v(vref_rdy)=$&half_v rise=1 from=20u to=540u
 if rdy_rise_s < 0
   echo "VREF_RDY did not rise before the trim step, no figures"
   let valid = 0
@@ -81,7 +69,7 @@ end
 * trim step: VREF_RDY must fall on the edge that loads code 5 and rise again
 * The load measure fails when the code never arrives, which is a result of 0.
 let load_s = -1
-meas tran load_s when v(t13)=$&half_v fall=1 from=540u to=1100u
+meas tran load_s when v(t1_3)=$&half_v fall=1 from=540u to=1100u
 let rdy_after_trim = 0
 if load_s > 0
   let before_s = load_s - 0.5u
@@ -90,9 +78,9 @@ if load_s > 0
   let rdy_before_v = -1
   let rdy_after_v = 2 * supply_v
   let rdy_again_v = -1
-  meas tran rdy_before_v find v(rdy) at=$&before_s
-  meas tran rdy_after_v find v(rdy) at=$&after_s
-  meas tran rdy_again_v max v(rdy) from=$&recover_from_s to=1100u
+  meas tran rdy_before_v find v(vref_rdy) at=$&before_s
+  meas tran rdy_after_v find v(vref_rdy) at=$&after_s
+  meas tran rdy_again_v max v(vref_rdy) from=$&recover_from_s to=1100u
   if rdy_before_v > half_v & rdy_after_v < half_v & rdy_again_v > half_v
     let rdy_after_trim = 1
   end
@@ -108,7 +96,7 @@ let dip2_max_v = -1
 let dip2_min_v = -1
 meas tran dip1_ref_v find v(vref1) at=1099u
 meas tran dip2_ref_v find v(vref2) at=1099u
-meas tran dip_rdy_min_v min v(rdy) from=1100u to=1700u
+meas tran dip_rdy_min_v min v(vref_rdy) from=1100u to=1700u
 meas tran dip1_max_v max v(vref1) from=1100u to=1700u
 meas tran dip1_min_v min v(vref1) from=1100u to=1700u
 meas tran dip2_max_v max v(vref2) from=1100u to=1700u
@@ -134,7 +122,7 @@ let hold2_v = -1
 let hold_rdy_v = -1
 meas tran hold1_v max v(vref1) from=1900u to=2000u
 meas tran hold2_v max v(vref2) from=1900u to=2000u
-meas tran hold_rdy_v max v(rdy) from=1900u to=2000u
+meas tran hold_rdy_v max v(vref_rdy) from=1900u to=2000u
 if hold1_v = -1 | hold2_v = -1 | hold_rdy_v = -1
   echo "a measure in the power-down window failed, no figures"
   let valid = 0

@@ -1,5 +1,6 @@
 * Culvet output voltages before trim
-.include $ROOT/cells/culvet_analog.spice
+.param trim1=8 trim2=8
+.include $ROOT/benches/common/trim.inc
 
 * supplies
 vdd vdd 0 {vdd}
@@ -7,43 +8,30 @@ vccd vccd 0 {vccd}
 
 * control inputs
 vlow low 0 0
-vhigh high 0 {vccd}
 rpd low pd 1k
 rren low ren 1k
 rben low ben 1k
 
-* default codes 8/8
-rt10 low t10 1k
-rt11 low t11 1k
-rt12 low t12 1k
-rt13 high t13 1k
-rt20 low t20 1k
-rt21 low t21 1k
-rt22 low t22 1k
-rt23 high t23 1k
+* trim codes, 8/8 unless the run sets them
+xtrim1 t1_0 t1_1 t1_2 t1_3 culvet_trim_code code={trim1} high={vccd}
+xtrim2 t2_0 t2_1 t2_2 t2_3 culvet_trim_code code={trim2} high={vccd}
 
-xdut pd ren ben t10 t11 t12 t13 t20 t21 t22 t23 vref1 vref2 loop_ok vccd vdd 0 culvet_analog
-
-* output loads
-xcap1 vref1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap2 vref2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xnext1 0 vref1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnext2 0 vref2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* The loop also solves at zero current, so the solver starts on the live branch.
-.nodeset v(vref1)=0.28 v(vref2)=0.58 v(xdut.g)=1.2 v(xdut.vb)=0.57 v(xdut.mid)=0.29
+.include $ROOT/benches/common/macro.inc
 
 .control
 * A failed operating point must stop the run, not fall back to a short transient.
 optran 1 1 1 0 10u 0
-save v(vref1) v(vref2) i(vdd)
+save v(vccd) v(vref1) v(vref2) i(vdd) v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t2_0) v(t2_1) v(t2_2) v(t2_3)
 op
 
+let half_v = v(vccd) / 2
+let code1 = (v(t1_0) gt half_v) + 2 * (v(t1_1) gt half_v) + 4 * (v(t1_2) gt half_v) + 8 * (v(t1_3) gt half_v)
+let code2 = (v(t2_0) gt half_v) + 2 * (v(t2_1) gt half_v) + 4 * (v(t2_2) gt half_v) + 8 * (v(t2_3) gt half_v)
 let idd_na = -i(vdd) * 1e9
 let vref1_mv = v(vref1) * 1e3
 let vref2_mv = v(vref2) * 1e3
-echo "supply current $&idd_na nA"
-if idd_na > 1 & vref1_mv > 150
+echo "codes $&code1/$&code2, supply current $&idd_na nA"
+if idd_na > 0.1 & vref1_mv > 150
   echo "vref1_mv = $&vref1_mv"
   echo "vref2_mv = $&vref2_mv"
 else

@@ -18,14 +18,6 @@ AFTER_READY = 150e-6
 DC_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS, "v(ren)", "v(ben)"]
 WAVES = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(pd)", "v(ben)", "v(t1_3)"]
 
-SEQUENCER = """\
-.include {root}/benches/common/seq.inc
-.model culvet_seq_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1n
-xseq vccd 0 pd clk trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3
-+ loop_ok vref_rdy ben ren t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 culvet_seq_ana vccd={vccd:g}
-crdy vref_rdy 0 20f"""
-
-
 def operating_points(corner):
     """Control lines for the DC points at the corner supply, replica off and then joined."""
     columns = " ".join(DC_COLUMNS)
@@ -71,7 +63,10 @@ def transient(corner, codes, longest=LONGEST_RUN):
     for array, code in zip((1, 2), codes):
         lines += [bench.held_input(f"trim{array}_{bit}", level * high)
                   for bit, level in enumerate(bench.code_bits(code))]
-    lines += [SEQUENCER.format(root=bench.ROOT, vvp=vvp, vccd=corner.vccd), bench.DUT, bench.LOADS]
+
+    # The macro and its loads come first, as in the DC deck, so that both runs
+    # draw the same mismatch for them.
+    lines += [bench.include("macro.inc"), bench.include("sequencer.inc")]
 
     # The run pauses when VREF_RDY rises, then goes on to 150 us after the rise
     # or to 1 ms, whichever is later. Without a rise it ends at 1.5 ms. A longer

@@ -79,6 +79,8 @@ def temperature_plot(corner):
 def wakeup_plot(corner):
     waves = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(ben)", "v(ren)"]
     vvp = ROOT / "build" / "rtl" / "culvet_seq.vvp"
+    if not vvp.is_file():
+        raise bench.BenchError(f"{vvp}: no such file (make rtl)")
     body = [
         f"vdd vdd 0 {VDD:g}",
         f"vccd vccd 0 {VCCD:g}",
@@ -91,7 +93,7 @@ def wakeup_plot(corner):
     for array in (1, 2):
         body += [bench.held_input(f"trim{array}_{bit}", level * VCCD)
                  for bit, level in enumerate(bench.code_bits(bench.DEFAULT_CODE))]
-    body += [wakeup.SEQUENCER.format(root=ROOT, vvp=vvp, vccd=VCCD), bench.DUT, bench.LOADS]
+    body += [bench.include("macro.inc"), bench.include("sequencer.inc")]
     bench.run(corner, "wakeup", bench.deck("Culvet wake-up at tt", corner, "\n".join(body),
                                            f"tran 0.5u 800u\nwrdata wake.txt {' '.join(waves)}"))
 

@@ -1,6 +1,7 @@
 """Known-answer tests for the shared code of the command benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -78,7 +79,125 @@ def test_dc_circuit_holds_codes():
     assert "vt2_3 t2_3_drive 0 1.6\n" in text
     assert "vt2_0 t2_0_drive 0 0\n" in text
     assert "vpd pd_drive 0 0\n" in text
-    assert bench.NODESET in text
+    assert text.endswith(bench.include("macro.inc"))
+
+
+def test_dc_circuit_power_down_and_own_macro():
+    text = bench.dc_circuit(1.95, 1.6, pd=1, macro="* other macro")
+    assert "vpd pd_drive 0 1.6\n" in text
+    assert text.endswith("* other macro")
+    assert "culvet_analog" not in text
+
+
+# Shared include files
+
+def test_include_fills_root():
+    text = bench.include("macro.inc")
+    assert "$ROOT" not in text
+    assert f".include {bench.ROOT}/cells/culvet_analog.spice" in text
+    assert f'sim_args=["{bench.ROOT}/build/rtl/culvet_seq.vvp"]' in bench.include("sequencer.inc")
+
+
+def test_include_missing_file_fails():
+    with pytest.raises(BenchError, match="no_such.inc"):
+        bench.include("no_such.inc")
+
+
+def device_lines(text):
+    return [line for line in bench.logical_lines(text) if line[:1].lower() in ("x", "m", "c", "r", "v", "a")]
+
+
+def test_macro_include_puts_macro_before_loads():
+    devices = [line.split()[0] for line in device_lines(bench.include("macro.inc"))]
+    assert devices == ["xdut", "xcap1", "xcap2", "xnext1", "xnext2"]
+
+
+def test_load_transistors_have_junction_areas():
+    for line in device_lines(bench.include("macro.inc")):
+        if "nfet" in line or "pfet" in line:
+            for key in ("ad=", "as=", "pd=", "ps="):
+                assert key in line
+
+
+DECKS = sorted((bench.ROOT / "benches").glob("*.sp"))
+OLD_NETS = re.compile(r"\b(t[12][0-3]|trim[12][0-3]|boost_en|replica_en|rdy)\b", re.IGNORECASE)
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
+def test_deck_shares_the_macro(deck):
+    text = deck.read_text()
+    assert ".include $ROOT/benches/common/macro.inc" in text
+    assert not re.search(r"culvet_analog|sky130_fd_pr__|\.nodeset", text, re.IGNORECASE)
+    assert not OLD_NETS.search(text)
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
+def test_sequencer_follows_macro(deck):
+    text = deck.read_text()
+    if "sequencer.inc" in text:
+        assert text.index("common/macro.inc") < text.index("common/sequencer.inc")
+
+
+def test_command_benches_share_the_macro():
+    for script in ("wakeup.py", "pd.py"):
+        text = (bench.ROOT / "benches" / script).read_text()
+        assert not re.search(r"sky130_fd_pr__|\.nodeset|culvet_seq_ana", text)
+
+
+# Supply current by leaf
+
+def test_split_supply_brings_out_each_leaf():
+    cell, leaves = bench.split_supply((CASES / "split_cell.spice").read_text(), "pair", "VDD")
+    assert leaves == ["xa", "xb"]
+    lines = cell.splitlines()
+    assert lines[0] == ".subckt pair_split IN OUT VCCD VDD VSS VDD_XA VDD_XB"
+    assert "XA IN MID VCCD VDD_XA VSS stage" in lines
+    assert "XB MID OUT VCCD VDD_XB VSS stage gain=2" in lines
+    assert "XC OUT VDDX VSS tap" in lines
+    assert "CW OUT VSS 1f" in lines
+    assert lines[-1] == ".ends pair_split"
+    assert not any("XN" in line for line in lines)
+
+
+def test_split_supply_other_supply():
+    _, leaves = bench.split_supply((CASES / "split_cell.spice").read_text(), "pair", "VSS")
+    assert leaves == ["xa", "xb", "xc"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "no subcircuit pair"),
+    (".subckt pair A VDD\nXA A VDD leaf\n", "no .ends"),
+    (".subckt pair A VDD\nXA A VSS leaf\n.ends\n", "connects to VDD"),
+    (".subckt pair A VDD\n.subckt leaf B\n.ends\n.ends\n", "definition of its own"),
+    (".subckt pair A VDD\nXA A VDD leaf\n.ends\n.subckt pair A VDD\n.ends\n", "twice"),
+])
+def test_split_supply_rejects(text, message):
+    with pytest.raises(BenchError, match=message):
+        bench.split_supply(text, "pair", "VDD")
+
+
+def test_split_supply_of_the_macro():
+    text = bench.source_text(bench.ANALOG)
+    cell, leaves = bench.split_supply(text, "culvet_analog", "VDD")
+    instances = [line.split()[0].lower() for line in bench.logical_lines(text) if line[:1].lower() == "x"]
+    assert leaves and set(leaves) <= set(instances)
+    assert len(device_lines(cell)) == len(device_lines(text))
+
+
+def test_split_instance_adds_nets():
+    text = "vdd vdd 0 1.8\nxdut a b\n+ vdd 0 pair\nxcap a 0 cap w=1"
+    split = bench.split_instance(text, "xdut", "pair", ["vdd_xa", "vdd_xb"])
+    assert split.splitlines() == ["vdd vdd 0 1.8", "xdut a b vdd 0 vdd_xa vdd_xb pair_split", "xcap a 0 cap w=1"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("xcap a 0 cap", "0 lines"),
+    ("xdut a pair\nxdut b pair", "2 lines"),
+    ("xdut a other", "not an instance of pair"),
+])
+def test_split_instance_rejects(text, message):
+    with pytest.raises(BenchError, match=message):
+        bench.split_instance(text, "xdut", "pair", ["n"])
 
 
 def test_search_order_breaks_ties_as_best_code():
@@ -284,3 +403,15 @@ def test_corner_needs_every_setting(tmp_path):
         bench.Corner.from_environment(environment | {"SIGNOFF_VDD": "1.8V"})
     with pytest.raises(BenchError, match="SIGNOFF_TEMP is not set"):
         bench.Corner.from_environment({key: value for key, value in environment.items() if key != "SIGNOFF_TEMP"})
+
+
+def test_codes_from_environment():
+    assert bench.codes_from_environment((15, 15), {}) == (15, 15)
+    assert bench.codes_from_environment((15, 15), {"SIGNOFF_TRIM1": "3.0"}) == (3, 15)
+    assert bench.codes_from_environment((8, 8), {"SIGNOFF_TRIM2": "0", "SIGNOFF_TRIM1": "12"}) == (12, 0)
+    with pytest.raises(BenchError, match="outside"):
+        bench.codes_from_environment((8, 8), {"SIGNOFF_TRIM1": "16"})
+    with pytest.raises(BenchError, match="outside"):
+        bench.codes_from_environment((8, 8), {"SIGNOFF_TRIM2": "2.5"})
+    with pytest.raises(BenchError, match="not a number"):
+        bench.codes_from_environment((8, 8), {"SIGNOFF_TRIM1": "high"})

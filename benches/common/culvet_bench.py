@@ -15,6 +15,8 @@ from measure.trim import DEFAULT_CODE, best_code
 from measure.waveform import load_table
 
 ROOT = Path(__file__).resolve().parents[2]
+COMMON = ROOT / "benches" / "common"
+ANALOG = ROOT / "cells" / "culvet_analog.spice"
 
 TEMPERATURES = np.arange(0.0, 71.0, 5.0)
 SEARCH_VDD = 1.8
@@ -35,17 +37,6 @@ POINT_LEAST_CURRENT = 1e-9
 TRIM_PINS = {array: [f"t{array}_{bit}" for bit in range(4)] for array in (1, 2)}
 TRIM_LEVELS = [f"v({pin})" for array in (1, 2) for pin in TRIM_PINS[array]]
 SUPPLY_CURRENT = "i(vdd)"
-
-NODESET = ".nodeset v(vref1)=0.28 v(vref2)=0.58 v(xdut.g)=1.2 v(xdut.vb)=0.57 v(xdut.mid)=0.29"
-
-DUT = ("xdut pd ren ben t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 vref1 vref2 loop_ok vccd vdd 0"
-       " culvet_analog")
-
-LOADS = """\
-xcap1 vref1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcap2 vref2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xnext1 0 vref1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnext2 0 vref2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"""
 
 # Lines that void an ngspice run. A failed operating point turns into a
 # transient one without an error, so that note counts as a failure too.
@@ -90,6 +81,21 @@ class Corner:
         return corner
 
 
+def codes_from_environment(default, environment=os.environ):
+    """Trim codes that a run sets with --at trim1=N --at trim2=N, else the bench's own."""
+    codes = []
+    for array, code in zip((1, 2), default):
+        text = environment.get(f"SIGNOFF_TRIM{array}", "")
+        if text:
+            try:
+                code = float(text)
+            except ValueError:
+                raise BenchError(f"SIGNOFF_TRIM{array} = {text!r} is not a number") from None
+            code_bits(code)
+        codes.append(int(code))
+    return tuple(codes)
+
+
 # Deck text
 
 def code_bits(code):
@@ -104,13 +110,102 @@ def held_input(node, level):
     return f"v{node} {node}_drive 0 {level:g}\nr{node} {node}_drive {node} 1k"
 
 
-def dc_circuit(vdd, vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE):
-    """The macro with fixed inputs, PD low and the replica off, for DC analyses."""
-    lines = [f"vdd vdd 0 {vdd:g}", f"vccd vccd 0 {vccd:g}"]
-    lines += [held_input(node, 0) for node in ("pd", "ren", "ben")]
+def source_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+
+
+def include(name):
+    """An include file of benches/common as deck text, with $ROOT filled in as signoff does."""
+    return source_text(COMMON / name).replace("$ROOT", str(ROOT))
+
+
+def dc_circuit(vdd, vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE, pd=0, macro=None):
+    """The macro with fixed inputs and the replica off, for DC analyses."""
+    lines = [f"vdd vdd 0 {vdd:g}", f"vccd vccd 0 {vccd:g}", held_input("pd", pd * vccd)]
+    lines += [held_input(node, 0) for node in ("ren", "ben")]
     for array, code in ((1, trim1), (2, trim2)):
         lines += [held_input(pin, bit * vccd) for pin, bit in zip(TRIM_PINS[array], code_bits(code))]
-    return "\n".join(lines + [DUT, LOADS, NODESET])
+    return "\n".join(lines + [include("macro.inc") if macro is None else macro])
+
+
+# Supply current by leaf
+# ngspice's .probe reaches the pins of top-level instances only, so the leaves'
+# supply pins of culvet_analog are brought out as ports of a derived copy, made
+# from the cell file at run time.
+
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def split_supply(text, cell, supply):
+    """A copy of subcircuit CELL, named CELL_split, whose leaves draw SUPPLY through ports of their own.
+
+    Every X line that has SUPPLY among its nodes gets SUPPLY_INSTANCE there, and
+    these nets follow the cell's ports in the order of the instances. Returns the
+    subcircuit text and the instance names.
+    """
+    body, leaves, inside = [], [], False
+    header = None
+    for line in logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if inside or header:
+                raise BenchError(f"{cell} is defined twice or nested")
+            inside, header = True, words
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if keyword == ".subckt":
+            raise BenchError(f"{cell} holds a subcircuit definition of its own")
+        if keyword.startswith("x"):
+            named = [index for index, word in enumerate(words) if "=" in word or word.lower() == "params:"]
+            last = (named[0] if named else len(words)) - 1
+            nodes = [index for index in range(1, last) if words[index].lower() == supply.lower()]
+            if nodes:
+                net = f"{supply}_{words[0]}".upper()
+                for index in nodes:
+                    words[index] = net
+                leaves.append(words[0].lower())
+        body.append(" ".join(words))
+    if header is None:
+        raise BenchError(f"no subcircuit {cell}")
+    if inside:
+        raise BenchError(f"{cell} has no .ends")
+    if not leaves:
+        raise BenchError(f"no instance of {cell} connects to {supply}")
+    ports = header[2:] + [f"{supply}_{leaf}".upper() for leaf in leaves]
+    lines = [" ".join([".subckt", f"{cell}_split", *ports]), *body, f".ends {cell}_split"]
+    return "\n".join(lines), leaves
+
+
+def split_instance(text, instance, cell, nets):
+    """Deck text with the instance of CELL renamed to CELL_split and NETS added after its nodes."""
+    lines = logical_lines(text)
+    found = [index for index, line in enumerate(lines)
+             if line.split() and line.split()[0].lower() == instance.lower()]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} lines instantiate {instance}, not 1")
+    words = lines[found[0]].split()
+    if words[-1].lower() != cell.lower():
+        raise BenchError(f"{instance} is not an instance of {cell}")
+    lines[found[0]] = " ".join(words[:-1] + list(nets) + [f"{cell}_split"])
+    return "\n".join(lines)
 
 
 def deck(title, corner, body, control):
@@ -119,7 +214,6 @@ def deck(title, corner, body, control):
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT / 'cells' / 'culvet_analog.spice'}",
         f".temp {corner.temp:g}",
         body,
         ".control",
