@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff pending clean
+.PHONY: all test signoff pending crossings clean
 
 all: rtl
 
@@ -22,6 +22,11 @@ signoff: rtl
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# The shortest benches at the crossings of the specification's ranges, outside
+# CI. Results go to build/crossings/results.md.
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -64,6 +64,8 @@ bash scripts/culvet.sh signoff    # build the sequencer and run signoff on every
 bash scripts/culvet.sh test       # unit tests of the measurements, the benches' helpers and the sequencer
 ```
 
+`make crossings` runs the shortest bench of each block (spread, gmin, startup, pd and idle) at the crossings of the specification's ranges, at the best codes of each crossing and at codes 0/0 and 15/15, outside CI and in about ten minutes. The crossings are corners of scripts/crossings.toml, which includes signoff/culvet.toml, and the results go to build/crossings/results.md. The last run is recorded in doc/crossings.md.
+
 `python3 scripts/figures.py` remakes the datasheet figures in doc/figures/ and the trim table of the datasheet from the schematic, in under a minute; it needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## Contents
