@@ -42,7 +42,7 @@ def simulate(bench, corner, conditions, codes=None):
         command += ["--at", f"trim1={codes[0]}", "--at", f"trim2={codes[1]}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     printed = (done.stdout + done.stderr).splitlines()
-    lines = [line for line in printed if line.startswith(f"{bench} {corner}") or line.startswith("SIGNOFF")]
+    lines = [line for line in printed if line.startswith((f"{bench} {corner}", "row ", "SIGNOFF"))]
     return " ".join(command), done.returncode, lines or printed[-3:]
 
 
