@@ -7,9 +7,9 @@
 // the kick phase, and the trim codes reach the analog only on the edge that
 // starts a kick.
 module culvet_seq #(
-    parameter int KICK_CYCLES  = 2,
-    parameter int BOOST_CYCLES = 6,
-    parameter int TAIL_CYCLES  = 4
+    parameter int KICK_CYCLES  = 3,
+    parameter int BOOST_CYCLES = 8,
+    parameter int TAIL_CYCLES  = 1
 ) (
     input  logic       pd,
     input  logic       clk,
