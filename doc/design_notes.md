@@ -1,10 +1,10 @@
 # Culvet design notes
 
-Each entry is a failure met while designing, with what caused it and what fixed it. Figures come from ngspice runs on the schematic (sky130A, combined models) unless an entry says otherwise.
+Each entry is a failure met while designing, with what caused it and what fixed it. Figures come from ngspice runs on the schematic (sky130A, combined models) unless an entry says otherwise. Entries up to "Wake-up at ss_cold" were first written with ngspice's default gmin of 1e-12 S; where a conclusion moved with gmin at 1e-15, the entry gives the new figure as well.
 
 ## VREF1 at zero TC came out near 0.2 V
 
-The first loop, with one wide M4, M6 at L = 10 um and a 1:1 mirror, had its zero-TC point at 0.15 to 0.21 V at tt. In the kit's models the thick device's slope factor (about 1.85) is above the thin one's (about 1.38), so VREF1 rises with the loop current and the threshold gap has to carry more of the PTAT term than the plan assumed. Three changes moved the zero-TC point to 0.283 V: M4 built from narrow, long units (0.42/8) instead of one wide device, M6 as two L = 20 um devices in series (the upper one has body effect and a higher threshold), and a 4:1 ratio between IA and the stack current.
+The first loop, with one wide M4, M6 at L = 10 um and a 1:1 mirror, had its zero-TC point at 0.15 to 0.21 V at tt. In the kit's models the thick device's slope factor (about 1.85) is above the thin one's (about 1.38), so VREF1 rises with the loop current and the threshold gap has to carry more of the PTAT term than the plan assumed. Three changes moved the zero-TC point to 0.283 V (0.272 V at TRIM1 code 5 with gmin at 1e-15): M4 built from narrow, long units (0.42/8) instead of one wide device, M6 as two L = 20 um devices in series (the upper one has body effect and a higher threshold), and a 4:1 ratio between IA and the stack current.
 
 ## The kit's `mult` does not scale the current
 
@@ -44,11 +44,11 @@ The PMOS of each join switch had its n-well on the switched rail VDDR, which flo
 
 ## Line sensitivity of 1.1 to 1.7 %/V
 
-The drain of M5 sits at the mirror gate, which follows VDD, and M5 at L = 1 um has enough drain-induced barrier lowering to move IA by a few percent over 1.5 to 1.95 V. The loop passes that to VREF1. A cascode on M5 (XM5C) holds its drain near 0.3 V and brings the line sensitivity to 0.33 to 0.41 %/V. Longer mirror devices were tried first and made it worse. With its gate on VB the cascode tied IA to the slowest node of the loop, and the wake-up at tt went from 417 to 604 us; on VREF2, which the replica drives during the boost, it settles again.
+The drain of M5 sits at the mirror gate, which follows VDD, and M5 at L = 1 um has enough drain-induced barrier lowering to move IA by a few percent over 1.5 to 1.95 V. The loop passes that to VREF1. A cascode on M5 (XM5C) holds its drain near 0.3 V and brings the line sensitivity to 0.33 to 0.41 %/V (0.17 %/V at ss_cold with gmin at 1e-15). Longer mirror devices were tried first and made it worse. With its gate on VB the cascode tied IA to the slowest node of the loop, and the wake-up at tt went from 417 to 604 us; on VREF2, which the replica drives during the boost, it settles again.
 
 ## Supply current of 25.2 nA at the codes that draw most
 
-At TRIM1 = TRIM2 = 15, VREF1 rises by 24 mV and the loop current roughly doubles. The VREF2 branch now runs at half of IA at code 8 (M3 and M7A/M7B at half their former width, same density), which keeps VREF2 where it was and brings the worst case to about 21 nA. The price is a VREF2 node twice as slow when the core runs alone.
+At TRIM1 = TRIM2 = 15, VREF1 rises by 24 mV and the loop current roughly doubles. The VREF2 branch now runs at half of IA at code 8 (M3 and M7A/M7B at half their former width, same density), which keeps VREF2 where it was and brings the worst case to about 21 nA (19.6 nA in the idle bench at tt with gmin at 1e-15). The price is a VREF2 node twice as slow when the core runs alone.
 
 ## The replica latched into a high-current state at ff_hot
 
@@ -60,12 +60,58 @@ With PD low, a dip of VDD to 0.9 V for 20 us left VREF1 above the kick threshold
 
 ## VREF_RDY rose 14 us early at tt
 
-With the cascode on VREF2, the outputs at tt were still 1.1 % from final when VREF_RDY rose after five boost periods. The boost phase is now six periods, so VREF_RDY rises at the 15th CLK edge after PD falls (at most 458 us) and 149 us after both outputs settle at tt.
+With the cascode on VREF2, the outputs at tt were still 1.1 % from final when VREF_RDY rose after five boost periods. The boost phase became six periods, so VREF_RDY rose at the 15th CLK edge after PD falls (at most 458 us). With gmin at 1e-15 this split missed again at tt (see "The tail removed almost nothing").
 
 ## d_cosim stopped with a time reversal
 
 In the macro run at ss_cold, ngspice rejected a time step just after PD rose through 1 kohm with a 20 ns edge, after Icarus had already moved on, and the run ended with "time reversal in Icarus Shim VPI". The PD edge of that bench is now 200 ns, which a host driver meets anyway.
 
+## The simulator's gmin biased every figure
+
+ngspice puts 1e-12 S across every junction by default, times m. At ss_cold that carried 13 pA of a stack current of about 125 pA, so M2 and M6 disagreed by 10 %. Every configuration now simulates with gmin at 1e-15, and the gmin bench shows that both outputs move by at most 0.02 mV when gmin falls to 1e-17 (0.003 mV at tt, 0.02 mV at ss_cold, 0.0003 mV at ff_hot). The best codes moved (tt from 7/10 to 5/9, ss_cold from 12/12 to 9/8), VREF1 at tt fell from 282 to 272 mV, and the power-down current at ff_hot fell from 0.56 to 0.21 nA.
+
+## The DC operating point failed at ss_cold with the extracted core
+
+With the drawn core in the macro, the trim search at ss_cold fell back to a transient operating point, which the benches reject. Raising the operating-point iteration limits (itl1 and itl2 at 500) in every configuration let the Newton iterations converge directly, and the gmin bench then also gives a figure at ss_cold, where its second solution at gmin 1e-17 had failed before.
+
+## The tail removed almost nothing
+
+With gmin at 1e-15 the wake-up at tt missed by 500 us: VREF_RDY rose on time at 448 us but the later output settled only at 964 us. The core alone settles with a slow mode of about 0.4 ms at tt and 2 ms at ss_cold, because the 5 pF on VREF1 sits inside the loop, so four tail periods removed only a small part of what the boost left. Joined to the replica, the loop settles much faster, yet it rings: a step of -25 mV on VREF1 at tt with the replica joined comes back with an overshoot at about 300 us. The sequencer now spends its periods where they help. The kick phase is three periods, which also starts the replica one period earlier, the boost eight and the tail one, so VREF_RDY still rises on the 15th CLK edge after PD falls. The wakeup bench now gives 448 us at tt with 102 us of margin after both outputs settle, and 448 us with 275 us of margin at ff_hot.
+
 ## Wake-up at ss_cold misses 1 % (open)
 
-At ss_cold the kick drives VB about 0.3 V above its final value. VB then settles with its own time constant, C_VB n V_T / I_stack, about 1 pF against 0.1 nA of stack current, which is several hundred microseconds and which the replica cannot shorten: the replica is a scaled copy, so its VBR node has the same ratio of capacitance to current. While joined, the outputs follow the replica's VBR, so at VREF_RDY (about 470 us) VREF1 is 4 % and VREF2 2.6 % below final, and both recover over milliseconds. Four attempts are recorded, none of which met the rows at ss_cold: a replica of 32 instead of 16 with a kick leg that triples the stack current during the kick; a kick limited by four thick devices in series; M6 at a quarter of its gate area (two W = 6.6 um, L = 10 um devices); and twice the stack current with a wider M6 (a 2:1 instead of 4:1 ratio of IA to the stack current, which also lowered VREF1 by 6 mV). The analysis says that a 1 % settle within 500 us at ss_cold needs the VB time constant about seven times shorter than the current budget allows, or a kick that leaves VB within a few millivolts of its final value. The rows wakeup and rdy_after_settle therefore stay open at ss_cold; they are met at tt and ff_hot.
+At ss_cold the kick drives VB 0.3 V above its final value (0.86 V against 0.55 V), and the replica's own kick does the same to VBR. Both settle with C_VB n V_T / I_stack, which the replica cannot shorten because it is a scaled copy with the same ratio of capacitance to current. While joined, the high VBR makes the replica's M6 sink too much, so VREF1 sits low, and after the handover the core recovers over milliseconds. With the new phase split, VREF_RDY rises at 468 us after the 20 us start with VREF1 4.5 % below final (261 against 273 mV) at the best codes 9/8.
+
+Earlier attempts, all missed at ss_cold: a replica of 32 instead of 16 with a kick leg that triples the stack current during the kick; a kick limited by four thick devices in series; M6 at a quarter of its gate area (two W = 6.6 um, L = 10 um devices); twice the stack current with a wider M6. The attempts since the gmin change are below, each run with the wakeup transient at ss_cold.
+
+1. A replica of 64 (every replica group doubled, today's core). The outputs follow the replica's VBR more closely, so VREF1 is 5 % low at the end of the boost instead of 4 %. Rejected.
+2. M6 at a third of its width (W = 2.0 um) with the M4 group re-centred. The zero-TC code is found, but the best-code TC rises to 80 to 120 ppm/C at tt because the narrower M6 curves VREF1 against temperature. Rejected before a wake-up run.
+3. M6 at half its width (W = 3.1 um), a stack share of 12/32 instead of 8/32, M4 at 7 units and finer TRIM1 segments (0.42/10 devices, four and two in series for the two lowest bits). The VB time constant at ss_cold falls from 274 to 107 us and VREF1 is 1.45 % low at VREF_RDY with the new phase split, but the best-code TC at tt rises to 100 ppm/C and the VREF1 sigma to 0.80 %. Not adopted.
+4. The kick leg (XSWK and its replica copy) removed. VB still overshoots and VREF2 overshoots to 0.86 V at ss_cold. Rejected.
+
+| Figure, ss_cold unless noted | Today's sizing | Attempt 3 |
+|---|---|---|
+| C_VB, small-signal at 100 kHz | 0.95 pF | 0.47 pF |
+| I_stack, best codes | 125 pA | 160 pA |
+| VB time constant, C_VB n V_T / I_stack | 274 us | 107 us |
+| Joined output mode, 2 ms / (1 + B), estimate | 61 us | 61 us |
+| VB error at the end of the boost (440 us) | +17 mV | +9 mV |
+| VREF1 error at VREF_RDY | -4.5 % | -1.45 % |
+| VREF1 sigma/mean, 20 samples, tt, codes 8/8 | 0.51 % | 0.80 % |
+| Supply current at codes 15/15, tt | 19.8 nA | 12.6 nA |
+| Gate area, core | 959 um2 | 626 um2 |
+| Gate area, replica | 30,563 um2 | 19,900 um2 |
+
+These figures come from the schematic with scratch decks at the benches' conditions (DC operating points, a 100 kHz AC probe on VB, and the wakeup transient with the sequencer in d_cosim). The analysis says that a 1 % settle within 500 us at ss_cold needs either a kick that leaves VB of core and replica within a few millivolts of final or a VB time constant near 50 us, and attempt 3 shows that each halving of the gate area on VB costs TC curvature and matching. The rows wakeup, rdy_after_settle and rdy_glitch_free therefore stay open at ss_cold and at ss, 0 C, 1.95 V.
+
+## VREF_RDY never rose at ff, 70 C, VDD 1.5 V (open)
+
+At the codes that draw most the loop carries about 270 nA, the mirror header drops 134 mV, and the headroom canary's three diodes need 1.35 V of the remaining 1.366 V, so loop_ok stays low. Canary diodes of W/L 3 (6/2) move the trip there to 1.39 V but also to 1.05 V at tt, where a 20 us dip to 0.9 V then leaves VREF_RDY high while VREF2 drops 1.5 %. Two diodes of 0.42/20 give 1.38 V and 1.0 V with the same result. The trip follows the loop current, so any diode sizing that frees 1.5 V at ff with 15/15 lowers it at tt as well. The canary is unchanged, and the project row rdy_at_low_vdd_hot stays open.
+
+## loop_ok leaked from VCCD when VDD sat below it
+
+The loop_ok NAND ran on VCCD with PMOS gates driven from VDD-level signals, so with VDD at 1.5 V and VCCD at 1.95 V each PMOS saw 0.45 V of gate drive. The NAND now runs on VDD, and a cross-coupled latch on VCCD with only NMOS gates in the VDD domain takes the result across. A latch alone would hold loop_ok high with VDD gone, so a long-channel VCCD inverter on VDD itself pulls the latch to "not ready" once VDD falls below about 0.5 V. The VCCD current in power-down at ff, 70 C, VDD 1.5 V and VCCD 1.95 V fell from 0.78 to 0.07 nA.
+
+## Deep n-well leakage dragged the loop to zero current
+
+The kit's deep n-well to substrate diode leaks about 28 pA at 70 C for a 900 um2 tub (tt). With the M4 tub's diode on VREF1, the wakeup bench's trim search at tt fell into the zero-current state at TRIM1 code 0 and 70 C, and the best-code TC at tt rose from 31 to 54 ppm/C. On VREF2 together with the p-well diode, the operating point would not converge. Magic extracts the tubs as plain capacitance (0.53 pF from VREF1 to VSS for the drawn 4,419 um2 M4 tub), so the extracted core carries their capacitance but not their leakage. The replica's junction diodes are in culvet_boost. The leakage of the core's tubs is not in any simulation and is listed as open.
