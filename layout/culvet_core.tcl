@@ -80,6 +80,23 @@ set centred_on {stack sink}
 
 set ports {T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 PDH KB G VDDM VB VREF1 MID VREF2 VCCD VDD VSS}
 
+# Trunk columns at the left edge, from the array outwards. The quiet nets come
+# first and VSS parts them from the supply-following ones. KL is no port but
+# gets a column too, because over the rows its trunk ran beside D2_3.
+set port_columns {VREF2 MID VREF1 VB VSS VDDM G KL VDD KB PDH VCCD T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3}
+
+# Track ranks, packed from the devices outwards. A VSS shield track is put
+# between the loud ranks and the quiet ones, between VB and VREF2, and on top
+# of a row that holds both loud and quiet tracks. G goes first, away from the
+# shield, because its own capacitance to VSS keeps it from following VDD.
+set ranks {
+    0 {G}
+    1 {VDD VDDM KB KL PDH S1_* S2_* S1B_* S2B_*}
+    3 {VSS}
+    4 {VB VREF1 D1_* S6}
+    5 {VREF2 MID D2_*}
+}
+
 # Spacings in um
 set track_pitch 0.6
 set track_width 0.28
@@ -423,9 +440,9 @@ foreach entry $floorplan {
 
 # Trunks
 # Every net that reaches more than one track or tap, and every port, gets a
-# vertical metal3 trunk. Ports line up at the left edge. Other trunks sit just
-# left of their first terminal, over the rows, and move left where another
-# trunk crosses the same rows.
+# vertical metal3 trunk. Ports and KL line up at the left edge. Other trunks
+# sit just left of their first terminal, over the rows, and move left where
+# another trunk crosses the same rows.
 set placed {}
 proc clear_at {x low high} {
     global placed trunk_pitch
@@ -440,7 +457,7 @@ proc clear_at {x low high} {
 
 array unset trunk_x
 set column 0
-foreach net [lsort $ports] {
+foreach net $port_columns {
     set indices [lmap item $net_rows($net) {lindex $item 0}]
     set x [expr {-3.0 - $column * $trunk_pitch}]
     incr column
@@ -449,7 +466,7 @@ foreach net [lsort $ports] {
 }
 set locals {}
 foreach net [lsort [array names net_rows]] {
-    if {$net in $ports || [llength [lsort -unique $net_rows($net)]] < 2} continue
+    if {[info exists trunk_x($net)] || [llength [lsort -unique $net_rows($net)]] < 2} continue
     set indices [lmap item $net_rows($net) {lindex $item 0}]
     set low [tcl::mathfunc::min {*}$indices]
     set high [tcl::mathfunc::max {*}$indices]
@@ -468,7 +485,41 @@ foreach trunk [lsort -integer -decreasing -index 3 $locals] {
 # Track levels
 # Tracks of one side share a level where their spans, trunk included, leave
 # room between them.
+proc rank {net} {
+    global ranks
+    foreach {rank patterns} $ranks {
+        foreach pattern $patterns {
+            if {[string match $pattern $net]} { return $rank }
+        }
+    }
+    return 2
+}
+
 proc pack {spans} {
+    set count 0
+    set level_of {}
+    set shields {}
+    set groups [lsort -integer -unique [lmap span $spans {rank [lindex $span 0]}]]
+    set previous ""
+    foreach group $groups {
+        if {$previous ne "" && (($previous <= 2 && $group >= 4) || ($previous == 4 && $group == 5))} {
+            lappend shields $count
+            incr count
+        }
+        set members [lmap span $spans {expr {[rank [lindex $span 0]] == $group ? $span : [continue]}}]
+        lassign [pack_group $members] levels group_levels
+        dict for {net level} $group_levels { dict set level_of $net [expr {$count + $level}] }
+        incr count $levels
+        set previous $group
+    }
+    if {[lindex $groups 0] <= 2 && [lindex $groups end] >= 4} {
+        lappend shields $count
+        incr count
+    }
+    return [list $count $level_of $shields]
+}
+
+proc pack_group {spans} {
     set levels {}
     set level_of {}
     foreach span [lsort -real -index 1 $spans] {
@@ -529,7 +580,10 @@ foreach entry $floorplan {
             if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
             lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
-        lassign [pack $spans] levels($side) level_of($side)
+        lassign [pack $spans] levels($side) level_of($side) shields($side)
+        set lefts [lmap item $spans {lindex $item 1}]
+        set rights [lmap item $spans {lindex $item 2}]
+        set shield_span($side) [list [tcl::mathfunc::min 0 {*}$lefts] [tcl::mathfunc::max 0 {*}$rights]]
     }
 
     set tallest 0
@@ -559,6 +613,11 @@ foreach entry $floorplan {
         set level [expr {$base($side) + [dict get $level_of($side) $net] * $track_pitch}]
         lappend tracks [list $net $level [lindex $xs 0] [lindex $xs end]]
     }
+    foreach side {gate side} {
+        foreach level $shields($side) {
+            lappend tracks [list VSS [expr {$base($side) + $level * $track_pitch}] {*}$shield_span($side)]
+        }
+    }
 
     set runs $row_runs($index)
     foreach run $runs k [lsearch -all $runs *] {
@@ -574,14 +633,18 @@ foreach entry $floorplan {
 }
 
 # Wells
-# One n-well over each p-channel block, and one deep n-well tub over each
-# isolated block. A tub's n-well ring and deep n-well are tied to the block's
-# own body, never to VDD, to keep the supply off the outputs.
+# One n-well over each p-channel row, and one deep n-well tub over each
+# isolated block. The n-well stops short of the tracks over its row, which
+# then couple to the substrate and not to VDD. A tub's n-well ring and deep
+# n-well are tied to the block's own body, never to VDD, to keep the supply
+# off the outputs.
 array unset extent
 set block_order {}
 foreach entry $wells {
     lassign $entry well body block left right bottom top
-    if {[info exists extent($block)]} {
+    if {$well eq "nwell"} {
+        paint_box nwell [expr {$left - 0.6}] [expr {$bottom - 0.5}] [expr {$right + 0.6}] [expr {$top + 0.5}]
+    } elseif {[info exists extent($block)]} {
         lassign $extent($block) - - l b r t
         set extent($block) [list $well $body [expr {min($l, $left)}] [expr {min($b, $bottom)}] \
             [expr {max($r, $right)}] [expr {max($t, $top)}]]
@@ -592,9 +655,7 @@ foreach entry $wells {
 }
 foreach block $block_order {
     lassign $extent($block) well body left bottom right top
-    if {$well eq "nwell"} {
-        paint_box nwell [expr {$left - 0.6}] [expr {$bottom - 0.5}] [expr {$right + 0.6}] [expr {$top + 0.5}]
-    } elseif {$well eq "dnwell"} {
+    if {$well eq "dnwell"} {
         set dl [expr {$left - $tub_margin}]
         set db [expr {$bottom - $tub_margin}]
         set dr [expr {$right + $tub_margin}]
