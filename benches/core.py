@@ -16,6 +16,14 @@ DUT = ("xdut t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 pdh kb g vddm vb vref1 mid 
 NODESET = ".nodeset v(vref1)=0.28 v(vref2)=0.58 v(g)=1.2 v(vb)=0.57 v(mid)=0.29 v(vddm)={vdd:g}"
 
 
+def loads():
+    """The output loads of the macro benches, taken from their shared include."""
+    lines = [line for line in bench.include("macro.inc").splitlines() if line.startswith(("xcap", "xnext"))]
+    if len(lines) != 4:
+        raise bench.BenchError("macro.inc: expected four output load lines")
+    return "\n".join(lines)
+
+
 def circuit(corner):
     """The core with PD and the kick off, TRIM2 at the default code."""
     lines = [f"vdd vdd 0 {corner.vdd:g}", f"vccd vccd 0 {corner.vccd:g}",
@@ -23,7 +31,7 @@ def circuit(corner):
     for array in (1, 2):
         bits = bench.code_bits(bench.DEFAULT_CODE)
         lines += [bench.held_input(pin, bit * corner.vccd) for pin, bit in zip(bench.TRIM_PINS[array], bits)]
-    return "\n".join(lines + [DUT, bench.LOADS, NODESET.format(vdd=corner.vdd)])
+    return "\n".join(lines + [DUT, loads(), NODESET.format(vdd=corner.vdd)])
 
 
 def deck(corner, control):

@@ -25,8 +25,8 @@ def compile_sources(output, top, sources, overrides=()):
 
 @pytest.mark.parametrize(
     "kick, boost, tail",
-    [(2, 6, 4), (3, 1, 2), (2, 2, 1)],
-    ids=["default", "short-boost", "short-tail"],
+    [(3, 8, 1), (2, 6, 4), (3, 1, 2), (2, 2, 1)],
+    ids=["default", "first-split", "short-boost", "short-tail"],
 )
 def test_directed_bench(tmp_path, kick, boost, tail):
     image = tmp_path / "seq_tb.vvp"

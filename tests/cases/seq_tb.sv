@@ -2,9 +2,9 @@
 
 // Directed self-checking testbench for culvet_seq.
 module seq_tb #(
-    parameter int KICK_CYCLES  = 2,
-    parameter int BOOST_CYCLES = 6,
-    parameter int TAIL_CYCLES  = 4
+    parameter int KICK_CYCLES  = 3,
+    parameter int BOOST_CYCLES = 8,
+    parameter int TAIL_CYCLES  = 1
 );
 
     localparam realtime HALF = 15258.789;
@@ -107,7 +107,7 @@ module seq_tb #(
 
     // Wrapper against the direct instance
     generate
-        if (KICK_CYCLES == 2 && BOOST_CYCLES == 6 && TAIL_CYCLES == 4) begin : wrapper_check
+        if (KICK_CYCLES == 3 && BOOST_CYCLES == 8 && TAIL_CYCLES == 1) begin : wrapper_check
             always @(negedge clk) begin
                 checks++;
                 if (cosim_out !== {vref_rdy, replica_en, boost_en, trim1_q, trim2_q})
