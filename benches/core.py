@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.common import culvet_bench as bench  # noqa: E402
 
-ROOM = 27.0
-
 DUT = ("xdut t1_0 t1_1 t1_2 t1_3 t2_0 t2_1 t2_2 t2_3 pdh kb g vddm vb vref1 mid vref2 vccd vdd 0"
        " culvet_core")
 
@@ -34,40 +32,12 @@ def circuit(corner):
     return "\n".join(lines + [DUT, loads(), NODESET.format(vdd=corner.vdd)])
 
 
-def deck(corner, control):
-    return "\n".join([
-        "* Culvet core TRIM1 search",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".temp {corner.temp:g}",
-        circuit(corner),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def measure(corner):
     # search, then the room point at the best code
-    columns = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS]
-    control = "\n\n".join([
-        bench.search_control(corner.vccd, arrays=(1,)),
-        f"dc temp {ROOM:g} {ROOM:g} 1\nwrdata room.txt {' '.join(columns)}",
-    ])
-    bench.run(corner, "core", deck(corner, control))
+    control = bench.search_control(corner.vccd, arrays=(1,)) + "\n\n" + bench.room_control()
+    bench.run(corner, "core", bench.deck("Culvet core TRIM1 search", corner, circuit(corner), control))
     search = bench.read_search(corner.folder, 1, "vref1", corner.vccd, bench.DEFAULT_CODE)
-
-    path = corner.folder / "room.txt"
-    values = bench.table(path, columns)
-    codes = (bench.trim_code(values, 1, corner.vccd), bench.trim_code(values, 2, corner.vccd))
-    if codes != (search.code, bench.DEFAULT_CODE):
-        raise bench.BenchError(f"{path}: codes {codes} are not {search.code} and {bench.DEFAULT_CODE}")
-    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name)
+    values = bench.room_point(corner.folder, corner.vccd, (search.code, bench.DEFAULT_CODE))
 
     return {
         "vref1_tc_ppm": search.tc_ppm[search.code],

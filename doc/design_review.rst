@@ -89,3 +89,136 @@ Cases of the second review
      - high
      - loop_ok low clears VREF_RDY asynchronously and sets a restart request asynchronously, which the next clock edge serves.
      - RTL unit test with the clock stopped and with a dropout between two edges (passes).
+
+Findings on the first macro
+===========================
+
+Two reviewers ran their own decks on the landed macro. Each finding below was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - RV1
+     - ngspice's default gmin of 1e-12 S sits across every junction and carried 13 pA of a 125 pA stack at ss_cold, so every figure was biased.
+     - high
+     - Every configuration simulates with gmin at 1e-15, with iteration limits raised for the extracted core at ss_cold.
+     - gmin bench and the project row ``gmin_independence``: at most 0.02 mV between gmin 1e-15 and 1e-17, met at every corner. Every bench was rerun.
+   * - RV2
+     - At ss_cold the kick drives VB to 0.86 V against 0.55 V, VB settles over hundreds of microseconds, and VREF_RDY rises with VREF1 several percent low.
+     - high
+     - Phases of 3 kick, 8 boost and 1 tail periods, which met the wake-up again at tt and ff_hot. Four attempts at ss_cold are recorded in the design notes, none met.
+     - wakeup bench and the project rows at ss, 0 C, 1.95 V. Open at ss_cold and listed.
+   * - RV3
+     - The isolated p-wells of M4 and M7A had no junctions in the schematic; tied to VDD they would cost the supply rejection.
+     - medium
+     - Each deep n-well is tied to its own p-well body. The drawn core carries the tubs' capacitance through extraction, and the replica carries the kit's junction diodes. The core tubs' leakage is not simulated, because on VREF1 it pulls the trim search into the zero-current state.
+     - psrr and pd rerun with the extracted core and the replica diodes. Leakage open and listed.
+   * - RV4
+     - At ff, 70 C, VDD 1.5 V with codes 15/15 the headroom canary keeps loop_ok low, so VREF_RDY never rises.
+     - medium
+     - Not fixed. Every canary sizing tried that frees this case lowers the trip at tt below the 0.9 V dip of the macro bench.
+     - Project row ``rdy_at_low_vdd_hot`` on the idle bench. Open and listed.
+   * - RV5
+     - VDD-level signals drove PMOS gates on VCCD, which leak 0.38 nA per instance with VDD at 1.5 V and VCCD at 1.95 V.
+     - medium
+     - The loop_ok NAND runs on VDD and crosses to VCCD through a latch with NMOS gates only, plus an override that pulls loop_ok low when VDD is lost.
+     - pd and idle benches print the VCCD current: 0.07 nA in power-down at ff, 70 C, VDD 1.5 V, VCCD 1.95 V (0.78 nA before). Fixed.
+   * - RV6
+     - The wake-up transient placed the sequencer's transistors before the macro, so its mismatch draws belonged to another die than the DC final values.
+     - medium
+     - Every deck places the macro and its loads first and the sequencer after.
+     - Project row ``rdy_after_settle_mismatch``: every sample now settles to its own DC value; 2 of 10 still miss and are listed.
+   * - RV7
+     - Size comments on XM6A, XMS and XMCD3 contradicted the simulation.
+     - low
+     - The comments give the simulated zero-TC codes, overshoot and trip points.
+     - Reading of cells/culvet_core.spice and cells/culvet_startup.spice. Fixed.
+   * - RV8
+     - The DUT line, loads and nodeset were copied into every deck, two sets of net names were in use, and pd copied culvet_analog's wiring.
+     - low
+     - One include for the macro, loads and nodeset, one for the sequencer, one set of net names, and a pd bench that derives the leaf split from culvet_analog.
+     - Unit tests of benches/common and every bench run. Fixed.
+
+Review of the revised wake-up budget
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - RB1
+     - Less gate area on VB with W/L kept moves the zero-TC point off the TRIM1 range.
+     - high
+     - Attempts 2 and 3 of the design notes kept L and narrowed M6 instead. They found the zero-TC code but raised the best-code TC at tt to 80 to 120 ppm/C, so neither was adopted.
+     - Scratch TC searches at three corners, recorded in the design notes.
+   * - RB2
+     - A larger stack share raises VREF1 and breaks the supply row at 15/15.
+     - high
+     - Attempt 3 used a stack share of 12/32 with narrower M6, drawing 12.6 nA at 15/15, but was not adopted (see RB1).
+     - Supply current at 15/15 recorded in the design notes; the idle bench judges the sizing in use.
+   * - RB3
+     - The joined output mode, not only VB, limits the boost.
+     - high
+     - Eight boost periods instead of six. A replica of 64 was tried and made ss_cold worse, because the outputs follow the replica's VBR more closely.
+     - wakeup bench; attempt 1 of the design notes.
+   * - RB4
+     - The tail removes little of the core-to-replica offset, so VREF_RDY can rise with an output more than 1 % off.
+     - medium to high
+     - The tail is now one period; the offset must stay under 1 % by matching. Its sigma is 0.53 % (VREF1) and 0.67 % (VREF2) at tt.
+     - ``rdy_after_settle_mismatch`` at tt (2 of 10 miss, listed). The wake-up with 10 samples at ss_cold was run once and is recorded in the design notes.
+   * - RB5
+     - The wake-up table did not match the sequencer.
+     - medium
+     - VREF_RDY rises on the 15th CLK edge after PD falls with 3, 8 and 1 periods, at most 458 us.
+     - Sequencer unit tests and the wakeup bench. Fixed.
+
+Review of the changed wake-up
+=============================
+
+A reviewer with no part in the change read the specification and the plan and ran its own decks on the changed sequencer, start-up latch and extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - NR1
+     - tt with codes 0/0: VREF_RDY rises at 448 us with VREF1 4.4 % and VREF2 4.6 % below final, because the kick takes VB to 0.84 V against 0.52 V.
+     - high
+     - The same lever as ss_cold: a kick that leaves VB near final.
+     - Scratch transient at tt, 0/0. Open, listed in signoff/pending.
+   * - NR2
+     - ss_cold: VREF_RDY rises with VREF1 4.4 % and VREF2 2.4 % low, and at VDD 1.95 V with 4.6 % and 2.4 %.
+     - high
+     - See RV2.
+     - wakeup bench and the rows at ss, 0 C, 1.95 V. Open, listed.
+   * - NR3
+     - ff, 70 C, VDD 1.5 V, codes 15/15: loop_ok stays low and VREF_RDY never rises.
+     - high
+     - See RV4.
+     - ``rdy_at_low_vdd_hot``. Open, listed.
+   * - NR4
+     - tt after VREF_RDY: a VDD step from 1.95 to 1.5 V in 10 us moves VREF1 by 2.5 % and VREF2 by 2.7 %, and the canary does not trip.
+     - medium
+     - Not fixed. The core wiring now keeps VB and the outputs off the supply nets (VB to VDD 2.3 fF instead of 41.7 fF), which raised the supply rejection at 1 kHz from 36.7 to 43.6 dB, but not far enough.
+     - Scratch transient at tt. Open, listed.
+   * - NR5
+     - The sequencer unit test still compared the d_cosim wrapper at the old 2/6/4 split, so it failed.
+     - medium
+     - The testbench defaults and the test list follow the 3/8/1 split.
+     - tests/test_seq.py. Fixed.

@@ -415,3 +415,33 @@ def test_codes_from_environment():
         bench.codes_from_environment((8, 8), {"SIGNOFF_TRIM2": "2.5"})
     with pytest.raises(BenchError, match="not a number"):
         bench.codes_from_environment((8, 8), {"SIGNOFF_TRIM1": "high"})
+
+
+# Room point after a search
+
+def write_room(folder, code1, code2, current=5e-9, vref1=0.28):
+    columns = {"v(vref1)": [vref1], "v(vref2)": [0.56], "i(vdd)": [-current]}
+    write_table(Path(folder) / "room.txt", columns | trim_columns(code1, code2, 1))
+
+
+def test_room_point_reads_live_point(tmp_path):
+    write_room(tmp_path, 5, 9)
+    values = bench.room_point(tmp_path, VCCD, (5, 9))
+    assert values["v(vref1)"][0] == pytest.approx(0.28)
+
+
+def test_room_point_rejects_other_codes(tmp_path):
+    write_room(tmp_path, 9, 5)
+    with pytest.raises(BenchError, match="codes"):
+        bench.room_point(tmp_path, VCCD, (5, 9))
+
+
+def test_room_point_rejects_zero_current_state(tmp_path):
+    write_room(tmp_path, 5, 9, current=0.05e-9, vref1=0.01)
+    with pytest.raises(BenchError, match="zero-current"):
+        bench.room_point(tmp_path, VCCD, (5, 9))
+
+
+def test_room_point_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.room_point(tmp_path, VCCD, (5, 9))

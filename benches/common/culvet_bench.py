@@ -341,6 +341,26 @@ def read_search(folder, array, output, vccd, other_code):
     return Search(best_code(figures), figures)
 
 
+ROOM = 27.0
+ROOM_COLUMNS = ["v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS]
+
+
+def room_control():
+    """Control lines of the 27 C point that follows a search, at the codes it left."""
+    return f"dc temp {ROOM:g} {ROOM:g} 1\nwrdata room.txt {' '.join(ROOM_COLUMNS)}"
+
+
+def room_point(folder, vccd, codes):
+    """The 27 C point, checked to hold the given codes and the live operating point."""
+    path = Path(folder) / "room.txt"
+    values = table(path, ROOM_COLUMNS)
+    found = (trim_code(values, 1, vccd), trim_code(values, 2, vccd))
+    if found != tuple(codes):
+        raise BenchError(f"{path}: codes {found} are not {codes[0]} and {codes[1]}")
+    check_running(-values[SUPPLY_CURRENT], values["v(vref1)"], POINT_LEAST_CURRENT, path.name)
+    return values
+
+
 def trim_search(corner, name, title, extra_control="", keep=(), arrays=(1, 2)):
     """Run the search at 1.8 V and any later analyses of the same deck, and read the search back."""
     body = dc_circuit(SEARCH_VDD, corner.vccd)

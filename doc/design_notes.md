@@ -104,6 +104,8 @@ Earlier attempts, all missed at ss_cold: a replica of 32 instead of 16 with a ki
 
 These figures come from the schematic with scratch decks at the benches' conditions (DC operating points, a 100 kHz AC probe on VB, and the wakeup transient with the sequencer in d_cosim). The analysis says that a 1 % settle within 500 us at ss_cold needs either a kick that leaves VB of core and replica within a few millivolts of final or a VB time constant near 50 us, and attempt 3 shows that each halving of the gate area on VB costs TC curvature and matching. The rows wakeup, rdy_after_settle and rdy_glitch_free therefore stay open at ss_cold and at ss, 0 C, 1.95 V.
 
+The wake-up with 10 fixed-seed mismatch samples at ss_cold was run once (`signoff sim signoff/culvet.toml wakeup --corner ss_cold --samples 10`, on commit c3c2b29 with the extracted core before its wiring was shielded). All 10 samples fail as the nominal run does: VREF1 is still about 2 % below its own DC value at the end of the 4 ms record, so the run says nothing yet about the core-to-replica offset at ss_cold.
+
 ## VREF_RDY never rose at ff, 70 C, VDD 1.5 V (open)
 
 At the codes that draw most the loop carries about 270 nA, the mirror header drops 134 mV, and the headroom canary's three diodes need 1.35 V of the remaining 1.366 V, so loop_ok stays low. Canary diodes of W/L 3 (6/2) move the trip there to 1.39 V but also to 1.05 V at tt, where a 20 us dip to 0.9 V then leaves VREF_RDY high while VREF2 drops 1.5 %. Two diodes of 0.42/20 give 1.38 V and 1.0 V with the same result. The trip follows the loop current, so any diode sizing that frees 1.5 V at ff with 15/15 lowers it at tt as well. The canary is unchanged, and the project row rdy_at_low_vdd_hot stays open.
@@ -115,3 +117,20 @@ The loop_ok NAND ran on VCCD with PMOS gates driven from VDD-level signals, so w
 ## Deep n-well leakage dragged the loop to zero current
 
 The kit's deep n-well to substrate diode leaks about 28 pA at 70 C for a 900 um2 tub (tt). With the M4 tub's diode on VREF1, the wakeup bench's trim search at tt fell into the zero-current state at TRIM1 code 0 and 70 C, and the best-code TC at tt rose from 31 to 54 ppm/C. On VREF2 together with the p-well diode, the operating point would not converge. Magic extracts the tubs as plain capacitance (0.53 pF from VREF1 to VSS for the drawn 4,419 um2 M4 tub), so the extracted core carries their capacitance but not their leakage. The replica's junction diodes are in culvet_boost. The leakage of the core's tubs is not in any simulation and is listed as open.
+
+## The drawn core coupled the supply onto VB
+
+The first drawn core ran the VB trunk over the PMOS mirror's VDD n-well and beside G, giving 41.7 fF from VB to VDD and 21 fF from G to VB in the extracted netlist. VB is a nanoampere node inside the loop, so the VREF1 supply rejection at 1 kHz fell from 56 dB on the schematic to 36.7 dB, and a 20 us dip to 0.9 V at ss_cold moved both outputs by 2.5 %. Each mirror row now has its own n-well, and the tracks are ordered with VSS shields between the supply-following nets and VB and the outputs. VB to VDD is now 2.3 fF and G to VB 1.8 fF, the supply rejection is 43.6 dB, and the dip at ss_cold moves the outputs by 1.06 % and 1.22 %, still just past the 1 % of the project's dip row, which is listed as open.
+
+## Margins
+
+The binding rows and what limits each, from the run quoted in the README.
+
+| Row | Limit | Worst figure | What limits it |
+|---|---|---|---|
+| VREF1 and VREF2 TC | 150 ppm/C | see README | TRIM1 steps of 60 to 100 ppm/C near the best code, and the curvature at ff_hot |
+| VREF1 sigma/mean | 2.5 % | see README | gate area of M4 and M6 |
+| VREF1 line sensitivity | 0.5 %/V | see README | drain-induced barrier lowering of M5 behind its cascode |
+| Supply current at 15/15 | 25 nA | see README | TRIM1 code 15 raises VREF1 by about 24 mV and IA with it, and the canary copies IA |
+| Wake-up | 500 us | met at tt and ff_hot with 52 us, open at ss_cold | VB settling after the kick (see above); VREF_RDY is fixed at the 15th edge, so the margin at tt and ff_hot is that of the clock count |
+| Power-down current | 2 nA | see README | the replica header's off-state leakage |
