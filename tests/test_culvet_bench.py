@@ -445,3 +445,21 @@ def test_room_point_rejects_zero_current_state(tmp_path):
 def test_room_point_missing_file_fails(tmp_path):
     with pytest.raises(BenchError):
         bench.room_point(tmp_path, VCCD, (5, 9))
+
+
+def test_search_reads_falling_sweeps(tmp_path):
+    write_search(tmp_path, 1, lambda code: 40 * (code - 6), bench.DEFAULT_CODE)
+    for code in range(1, 16, 2):
+        path = tmp_path / bench.sweep_file(1, code)
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    found = bench.read_search(tmp_path, 1, "vref1", VCCD, bench.DEFAULT_CODE)
+    assert found.code == 6
+    assert found.tc_ppm[7] == pytest.approx(found.tc_ppm[5], rel=1e-6)
+
+
+def test_search_sweeps_alternate_direction():
+    sweeps = [line for line in bench.search_control(VCCD).splitlines() if line.startswith("dc temp")]
+    assert sweeps[0] == "dc temp 0 70 5"
+    assert sweeps[1] == "dc temp 70 0 -5"
+    assert len(sweeps) == 32

@@ -246,12 +246,20 @@ def search_control(vccd, arrays=(1, 2), keep=()):
     """
     columns = " ".join(["v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
     lines = [f"save {' '.join(dict.fromkeys(columns.split() + list(keep)))}"]
+    step = TEMPERATURES[1] - TEMPERATURES[0]
+
+    # Each sweep starts at the temperature where the last one ended. With the
+    # extracted core at ss_cold, a jump from 70 back to 0 C left the first
+    # operating point to ngspice's transient fallback.
+    sweeps = 0
     for array, output in zip(arrays, ("vref1", "vref2")):
         lines += ["setplot const", f"let spread{array} = 1e30",
                   *(f"let pick{array}_{bit} = 0" for bit in range(4))]
         for code in SEARCH_ORDER:
+            first, last = (TEMPERATURES[0], TEMPERATURES[-1])[::1 - 2 * (sweeps % 2)]
+            sweeps += 1
             lines += ["", *set_trim(array, code, vccd),
-                      f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}",
+                      f"dc temp {first:g} {last:g} {step if last > first else -step:g}",
                       f"wrdata {sweep_file(array, code)} {columns}",
                       f"let spread = (vecmax(v({output})) - vecmin(v({output}))) / mean(v({output}))",
                       f"if spread < const.spread{array}",
@@ -327,6 +335,8 @@ def read_search(folder, array, output, vccd, other_code):
     for code in CODES:
         path = Path(folder) / sweep_file(array, code)
         columns = table(path, ["temp-sweep", "v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
+        order = np.argsort(columns["temp-sweep"], kind="stable")
+        columns = {name: values[order] for name, values in columns.items()}
         if len(columns["temp-sweep"]) != len(TEMPERATURES) or not np.allclose(columns["temp-sweep"], TEMPERATURES):
             raise BenchError(f"{path}: the sweep does not cover 0 to 70 C in 5 C steps")
         if trim_code(columns, array, vccd) != code:
