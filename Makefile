@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test signoff pending crossings clean
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 include layout/layout.mk

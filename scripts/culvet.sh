@@ -15,7 +15,7 @@ setup() {
 
     # Tools of the machine image that no registry serves; a missing one stops the run.
     local tool
-    for tool in ngspice iverilog vvp signoff; do
+    for tool in ngspice iverilog vvp magic signoff; do
         command -v "$tool" >/dev/null 2>&1 || { echo "culvet: $tool is not installed" >&2; exit 1; }
     done
     test -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" \

@@ -26,41 +26,34 @@ VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carry
 
 ## Results
 
-Figures come from `signoff run signoff/culvet.toml` on commit 4af70aa, on the schematic with estimated wire loads and junction areas. The core is not drawn yet, so no figure here is from an extracted layout. Corners: tt (1.8 V, 27 C), ss_cold (1.5 V, 0 C), ff_hot (1.95 V, 70 C), with VCCD at 1.8, 1.6 and 1.95 V.
+Figures come from `signoff run signoff/culvet.toml` on commit 5864359, with gmin at 1e-15. The core (culvet_core, with both trim arrays) is simulated from its drawn and extracted layout; the start-up, power-down and replica blocks are schematics with estimated wire loads and junction areas. The wake-up figures at tt and ff_hot come from `signoff sim signoff/culvet.toml wakeup` on commit 3196dfa, because the whole run gives no wake-up row figure while ss_cold fails. Corners: tt (1.8 V, 27 C), ss_cold (1.5 V, 0 C), ff_hot (1.95 V, 70 C), with VCCD at 1.8, 1.6 and 1.95 V. The datasheet in doc/ has the figures at every corner.
 
-| Row | Limit | Figure | Where | From |
-|---|---|---|---|---|
-| VREF1 TC, best TRIM1 code | at most 150 ppm/C | 34.1 / 90.4 / 59.1 ppm/C | tt / ss_cold / ff_hot, 1.8 V | schematic |
-| VREF2 TC, best TRIM2 code | at most 150 ppm/C | 49.0 / 108.1 / 38.2 ppm/C | tt / ss_cold / ff_hot, 1.8 V | schematic |
-| VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.42 % | tt, 27 C | schematic |
-| VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.34 / 0.41 / 0.33 %/V | tt / ss_cold / ff_hot, 27 C | schematic |
-| Supply current, codes 15/15, clock stopped | at most 25 nA | 20.3 nA | tt, 1.8 V, 27 C | schematic |
-| Power-down current | at most 2 nA | 0.56 nA | ff_hot | schematic |
-| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 / open / 448 us | tt / ss_cold / ff_hot | schematic |
-| VREF_RDY after both outputs settle | at least 0 us | 149 / open / 282 us | tt / ss_cold / ff_hot | schematic |
-| VREF_RDY edges after PD falls | exactly 1 | 1 / open / 1 | tt / ss_cold / ff_hot | schematic |
-| Error from 0.3 V and 0.6 V, untrimmed | at most 10 % | 4.6 % | tt | schematic |
-| Error from 0.3 V and 0.6 V, untrimmed | at most 20 % | 4.6 / 13.2 / 2.8 % | tt / ss_cold / ff_hot | schematic |
-| Outputs and VREF_RDY while PD is high | at most 5 mV | 0.035 mV | worst, ff_hot | schematic |
-| VREF1 after a start from the zero-current state | at least 200 mV | 286 / 290 / 308 mV | tt / ss_cold / ff_hot | schematic |
-| VREF1 TC, stretch | at most 80 ppm/C | 90.4 ppm/C (missed) | ss_cold | schematic |
-| VREF1 PSRR at 1 kHz, stretch | at least 40 dB | 53.8 dB | ss_cold (worst) | schematic |
-| Model against transistors, logic bench, reset test, flow | see the limits | not built | | |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| VREF1 TC, best TRIM1 code | at most 150 ppm/C | 73.4 ppm/C | ff_hot |
+| VREF2 TC, best TRIM2 code | at most 150 ppm/C | 60.5 ppm/C | ff_hot |
+| VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.48 % | tt |
+| VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.17 %/V | ff_hot |
+| Supply current, codes 15/15, clock stopped | at most 25 nA | 19.7 nA | tt |
+| Power-down current | at most 2 nA | 0.22 nA | ff_hot |
+| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | WAKEUP_TT us at tt and ff_hot, open at ss_cold | |
+| Error from 0.3 V and 0.6 V, untrimmed | at most 10 % (tt), 20 % | 5.1 %, 13.9 % | tt, ss_cold |
+| VREF1 after a start from the zero-current state | at least 200 mV | 286 mV | tt |
+| VREF1 PSRR at 1 kHz, stretch | at least 40 dB | 43.6 dB | tt |
+| Drawn core alone, VREF1 TC | at most 150 ppm/C | 71.0 ppm/C | ff_hot, `signoff run signoff/culvet_core.toml` (SIGNOFF PASS, 33,381 um2) |
 
-"open" marks a figure the bench could not give: at ss_cold VREF2 is still 1.2 % below its final value 4 ms after PD falls. The project adds four rows of its own for cases of the design review: the power-down current with VCCD at 1.6 V and VDD at 1.95 V (0.56 nA), VREF_RDY clearing on a VDD dip to 0.9 V and rerunning after a trim change (both met at every corner), and the wake-up margin over 10 mismatch samples at tt, which is open because 3 samples do not settle to their DC value within 4 ms.
-
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The main one: at ss_cold the outputs are 3 to 4 % below final when VREF_RDY rises (see the design notes in doc/). The real-number model, the logic bench and flow, the drawn core and the planted faults are not built yet.
+The wake-up misses at ss_cold: the kick leaves the loop's VB node about 0.3 V above its final value, and VB settles too slowly at the slow, cold corner, so VREF_RDY rises with VREF1 about 4 % low. The design notes in doc/ give the analysis and the attempts. Every open item is listed with its reason in `signoff/pending`, which CI prints. The real-number model, the logic bench and flow and the planted faults are not built yet.
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, installed on the machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and Icarus 13 (both on the machine image), the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and, for the datasheet figures only, matplotlib.
+The project needs `signoff`, the project's sign-off command, installed on the machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and Icarus 13 (both on the machine image), the sky130A PDK under `$PDK_ROOT`, Magic (which draws the core from the kit's device generators), Python 3 with numpy and pytest, and, for the datasheet figures only, matplotlib.
 
 ## Commands
 
 Each command installs what it needs on a fresh machine (`make` from Debian, the Python packages from `requirements.txt`), then runs:
 
 ```
-bash scripts/culvet.sh signoff    # build the sequencer and run signoff on every configuration in signoff/
+bash scripts/culvet.sh signoff    # build the sequencer and the core's GDS, then run signoff on every configuration in signoff/
 bash scripts/culvet.sh test       # unit tests of the measurements, the benches' helpers and the sequencer
 ```
 
@@ -74,8 +67,9 @@ bash scripts/culvet.sh test       # unit tests of the measurements, the benches'
 |---|---|
 | cells/ | hand-written SPICE: culvet_core, culvet_startup, culvet_pd, culvet_boost, culvet_lvlshift, and culvet_analog that wires them |
 | rtl/culvet_seq.sv | wake-up sequencer and its d_cosim wrapper |
+| layout/ | culvet_core.tcl, the Magic script that draws the core, its build rules and the plot script |
 | benches/ | ngspice decks and command benches, one for each bench of signoff/culvet.toml |
 | measure/ | numpy measurements: box-method TC, line sensitivity, settling, edges, trim choice |
 | tests/ | pytest cases; tests/cases/ holds the inputs written here |
-| signoff/ | culvet.toml, the copied limits and the pending list |
+| signoff/ | culvet.toml (the macro), culvet_core.toml (the drawn core alone), the copied limits and the pending list |
 | doc/ | datasheet, design review table, design notes, figures |

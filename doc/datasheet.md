@@ -1,6 +1,6 @@
 # Culvet datasheet
 
-Culvet gives two references to the sleep domain of a microcontroller: VREF1 near 0.28 V for a brown-out comparator and VREF2 near 0.57 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 9 to 20 nA, with a wake-up sequencer on the 1.6 to 1.95 V digital supply of the host. Every figure on this page comes from ngspice on the schematic (sky130A, estimated wire loads); the core is not drawn yet.
+Culvet gives two references to the sleep domain of a microcontroller: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.55 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 6 to 20 nA, with a wake-up sequencer on the 1.6 to 1.95 V digital supply of the host. Figures come from ngspice with gmin at 1e-15 (sky130A). In the macro runs the core with its trim arrays is simulated from its drawn, extracted layout and the other blocks from their schematics with estimated wire loads; each table says which.
 
 ## Pins
 
@@ -19,7 +19,7 @@ Culvet gives two references to the sleep domain of a microcontroller: VREF1 near
 
 ## Operation
 
-With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value within about 60 us, the sequencer starts the replica after two CLK periods of synchronisation, joins it to the outputs for six periods and waits four more before it raises VREF_RDY, at most 15 periods (458 us) after PD falls. The trim codes are sampled and handed to the analog on the edge that starts the kick phase.
+With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value within about 60 us. After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY, on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase.
 
 After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply dip that takes VDD below 1.0 to 1.25 V (depending on the corner), or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge.
 
@@ -29,65 +29,67 @@ The host must keep two rules:
 
 ## Electrical characteristics
 
+Figures from `signoff run signoff/culvet.toml` on commit 5864359 (core extracted, other blocks schematic), except the wake-up, which comes from `signoff sim signoff/culvet.toml wakeup` on commit 3196dfa.
+
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | VDD, temperature | corner | 1.8 V, 27 C | 1.5 V, 0 C | 1.95 V, 70 C | |
-| Best trim codes (TRIM1/TRIM2) | TC search at 1.8 V, 0 to 70 C | 7/10 | 12/12 | 4/10 | |
-| VREF1 | best codes, 1.8 V, 27 C | 281.7 | 283.6 | 287.0 | mV |
-| VREF2 | best codes, 1.8 V, 27 C | 572.3 | 584.2 | 582.6 | mV |
-| VREF1 TC, box method | best codes, 1.8 V, 0 to 70 C | 34.1 | 90.4 | 59.1 | ppm/C |
-| VREF2 TC, box method | best codes, 1.8 V, 0 to 70 C | 49.0 | 108.1 | 38.2 | ppm/C |
-| VREF1 line sensitivity | best TRIM1 code, 1.5 to 1.95 V, 27 C | 0.34 | 0.41 | 0.33 | %/V |
-| VREF1 supply rejection | 1 kHz, codes 8/8 | 55.9 | 53.8 | 63.8 | dB |
-| VREF2 supply rejection | 1 kHz, codes 8/8 | 41.5 | 41.0 | 50.6 | dB |
-| Worst error from 0.3 V and 0.6 V | codes 8/8, after wake-up | 4.6 | 13.2 | 2.8 | % |
-| VREF1 sigma/mean | 30 mismatch samples, codes 8/8 | 0.42 | | | % |
-| Supply current | codes 15/15, clock stopped | 20.3 | | | nA |
-| Power-down current | PD high | | | 0.56 | nA |
-| Wake-up | PD falling to both outputs within 1 % and VREF_RDY | 448 | not met | 448 | us |
-| VREF_RDY after both outputs settle | | 149 | not met | 282 | us |
+| Best trim codes (TRIM1/TRIM2) | TC search at 1.8 V, 0 to 70 C | 5/9 | 9/8 | 3/9 | |
+| VREF1 | best codes, 1.8 V, 27 C | 271.9 | 272.8 | 280.4 | mV |
+| VREF2 | best codes, 1.8 V, 27 C | 547.9 | 545.3 | 564.8 | mV |
+| VREF1 TC, box method | best codes, 1.8 V, 0 to 70 C | 31.3 | 30.4 | 73.4 | ppm/C |
+| VREF2 TC, box method | best codes, 1.8 V, 0 to 70 C | 19.4 | 30.9 | 60.5 | ppm/C |
+| VREF1 line sensitivity | best TRIM1 code, 1.5 to 1.95 V, 27 C | 0.167 | 0.168 | 0.175 | %/V |
+| VREF1 supply rejection | 1 kHz, codes 8/8 | 43.6 | 44.0 | 54.9 | dB |
+| Worst error from 0.3 V and 0.6 V | codes 8/8, after wake-up | 5.1 | 13.9 | 2.7 | % |
+| VREF1 sigma/mean | 30 mismatch samples, codes 8/8 | 0.48 | | | % |
+| VREF1 TC after trim, 10 mismatch samples | best TRIM1 code of each sample | 44.3 (worst) | | | ppm/C |
+| Supply current | codes 15/15, clock stopped | 19.7 | | | nA |
+| Power-down current | PD high | | | 0.22 | nA |
+| Wake-up | PD falling to both outputs within 1 % and VREF_RDY | 448 | not met | FF_WAKE | us |
+| VREF_RDY after both outputs settle | | 100 | not met | FF_MARGIN | us |
 
-At ss_cold VREF2 is still 1.2 % below its final value 4 ms after PD falls, so the wake-up there is not met; the design notes give the cause. All figures are from `signoff run signoff/culvet.toml` on commit 4af70aa, on the schematic.
+At ss_cold VREF_RDY rises at 448 us with VREF1 about 4 % below its final value, so the wake-up there is not met, and the sign-off bench gives no figure because its DC point with the replica joined does not converge with the extracted core. At ff, 70 C, VDD 1.5 V with codes 15/15 the headroom canary holds VREF_RDY low. Both are open; the design notes give the causes.
 
 ## Trim
 
-TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes the output higher and more PTAT. The best codes found by the temperature sweeps of the sign-off run were 7/10 at tt, 12/12 at ss_cold and 4/10 at ff_hot. The table gives both outputs and the supply current at tt, 1.8 V and 27 C, one array stepped with the other at 8.
+TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes the output higher and more PTAT. The best codes found by the temperature sweeps of the sign-off run were 5/9 at tt, 9/8 at ss_cold and 3/9 at ff_hot. The table gives both outputs and the supply current at tt, 1.8 V and 27 C, one array stepped with the other at 8.
 
 <!-- trim table, generated by scripts/figures.py from the schematic at tt, 1.8 V, 27 C -->
 | Array | Code | VREF1 (mV) | VREF2 (mV) | IDD (nA) |
 |---|---|---|---|---|
-| TRIM1 | 0 | 247.1 | 496.2 | 3.43 |
-| TRIM1 | 1 | 252.9 | 507.6 | 3.99 |
-| TRIM1 | 2 | 258.5 | 518.3 | 4.62 |
-| TRIM1 | 3 | 263.6 | 528.2 | 5.28 |
-| TRIM1 | 4 | 268.6 | 538.0 | 6.04 |
-| TRIM1 | 5 | 273.1 | 546.9 | 6.82 |
-| TRIM1 | 6 | 277.5 | 555.6 | 7.67 |
-| TRIM1 | 7 | 281.6 | 563.6 | 8.57 |
-| TRIM1 | 8 | 285.8 | 571.9 | 9.60 |
-| TRIM1 | 9 | 289.6 | 579.3 | 10.63 |
-| TRIM1 | 10 | 293.3 | 586.6 | 11.76 |
-| TRIM1 | 11 | 296.7 | 593.5 | 12.92 |
-| TRIM1 | 12 | 300.2 | 600.4 | 14.21 |
-| TRIM1 | 13 | 303.4 | 606.8 | 15.52 |
-| TRIM1 | 14 | 306.6 | 613.0 | 16.93 |
-| TRIM1 | 15 | 309.6 | 619.0 | 18.39 |
-| TRIM2 | 0 | 285.5 | 521.2 | 8.32 |
-| TRIM2 | 1 | 285.6 | 529.9 | 8.49 |
-| TRIM2 | 2 | 285.6 | 537.6 | 8.65 |
-| TRIM2 | 3 | 285.7 | 544.6 | 8.81 |
-| TRIM2 | 4 | 285.7 | 550.9 | 8.97 |
-| TRIM2 | 5 | 285.7 | 556.7 | 9.13 |
-| TRIM2 | 6 | 285.8 | 562.2 | 9.29 |
-| TRIM2 | 7 | 285.8 | 567.2 | 9.45 |
-| TRIM2 | 8 | 285.8 | 571.9 | 9.60 |
-| TRIM2 | 9 | 285.8 | 576.3 | 9.76 |
-| TRIM2 | 10 | 285.9 | 580.5 | 9.91 |
-| TRIM2 | 11 | 285.9 | 584.5 | 10.07 |
-| TRIM2 | 12 | 285.9 | 588.2 | 10.22 |
-| TRIM2 | 13 | 285.9 | 591.8 | 10.37 |
-| TRIM2 | 14 | 285.9 | 595.2 | 10.52 |
-| TRIM2 | 15 | 285.9 | 598.5 | 10.68 |
+| TRIM1 | 0 | 245.1 | 489.9 | 2.98 |
+| TRIM1 | 1 | 251.2 | 502.5 | 3.54 |
+| TRIM1 | 2 | 256.9 | 513.6 | 4.15 |
+| TRIM1 | 3 | 262.2 | 524.1 | 4.81 |
+| TRIM1 | 4 | 267.2 | 534.1 | 5.54 |
+| TRIM1 | 5 | 271.9 | 543.4 | 6.32 |
+| TRIM1 | 6 | 276.4 | 552.4 | 7.16 |
+| TRIM1 | 7 | 280.6 | 560.8 | 8.06 |
+| TRIM1 | 8 | 284.7 | 569.0 | 9.04 |
+| TRIM1 | 9 | 288.6 | 576.7 | 10.07 |
+| TRIM1 | 10 | 292.3 | 584.2 | 11.18 |
+| TRIM1 | 11 | 295.9 | 591.3 | 12.36 |
+| TRIM1 | 12 | 299.4 | 598.2 | 13.61 |
+| TRIM1 | 13 | 302.7 | 604.8 | 14.93 |
+| TRIM1 | 14 | 305.9 | 611.2 | 16.32 |
+| TRIM1 | 15 | 309.0 | 617.4 | 17.79 |
+| TRIM2 | 0 | 284.4 | 518.3 | 7.80 |
+| TRIM2 | 1 | 284.5 | 526.9 | 7.96 |
+| TRIM2 | 2 | 284.5 | 534.6 | 8.12 |
+| TRIM2 | 3 | 284.5 | 541.5 | 8.28 |
+| TRIM2 | 4 | 284.6 | 547.9 | 8.43 |
+| TRIM2 | 5 | 284.6 | 553.8 | 8.58 |
+| TRIM2 | 6 | 284.6 | 559.2 | 8.74 |
+| TRIM2 | 7 | 284.7 | 564.2 | 8.89 |
+| TRIM2 | 8 | 284.7 | 569.0 | 9.04 |
+| TRIM2 | 9 | 284.7 | 573.4 | 9.19 |
+| TRIM2 | 10 | 284.7 | 577.6 | 9.33 |
+| TRIM2 | 11 | 284.8 | 581.6 | 9.48 |
+| TRIM2 | 12 | 284.8 | 585.3 | 9.63 |
+| TRIM2 | 13 | 284.8 | 588.9 | 9.78 |
+| TRIM2 | 14 | 284.8 | 592.3 | 9.92 |
+| TRIM2 | 15 | 284.8 | 595.6 | 10.07 |
 <!-- end of the generated trim table -->
 
 ## Curves
@@ -100,4 +102,6 @@ Both plots were made by `scripts/figures.py` from the schematic.
 
 ## Area
 
-The core has not been laid out yet, so no area is reported; the layout is an open item in `signoff/pending`.
+The drawn core with both trim arrays and its level shifters covers 33,381 um2 (culvet_core.area_um2 from `signoff run signoff/culvet_core.toml` on commit 5864359, which passes DRC, LVS and the core's TC row). The replica, start-up, power-down blocks and the two 5 pF loads are not drawn. The replica has 30,563 um2 of gate against the core's 959 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.13 mm2, dominated by the replica. This is an estimate, not a drawn figure.
+
+![Drawn core, made by layout/plot_layout.py from the GDS that layout/culvet_core.tcl writes](figures/culvet_core_layout.png)

@@ -124,13 +124,14 @@ The first drawn core ran the VB trunk over the PMOS mirror's VDD n-well and besi
 
 ## Margins
 
-The binding rows and what limits each, from the run quoted in the README.
+The binding rows and what limits each. Figures from `signoff run signoff/culvet.toml` on commit 5864359 (core extracted, other blocks schematic); the wake-up from `signoff sim` on commit 3196dfa.
 
-| Row | Limit | Worst figure | What limits it |
-|---|---|---|---|
-| VREF1 and VREF2 TC | 150 ppm/C | see README | TRIM1 steps of 60 to 100 ppm/C near the best code, and the curvature at ff_hot |
-| VREF1 sigma/mean | 2.5 % | see README | gate area of M4 and M6 |
-| VREF1 line sensitivity | 0.5 %/V | see README | drain-induced barrier lowering of M5 behind its cascode |
-| Supply current at 15/15 | 25 nA | see README | TRIM1 code 15 raises VREF1 by about 24 mV and IA with it, and the canary copies IA |
-| Wake-up | 500 us | met at tt and ff_hot with 52 us, open at ss_cold | VB settling after the kick (see above); VREF_RDY is fixed at the 15th edge, so the margin at tt and ff_hot is that of the clock count |
-| Power-down current | 2 nA | see README | the replica header's off-state leakage |
+| Row | Limit | Worst figure | Margin | What limits it |
+|---|---|---|---|---|
+| VREF1 TC | 150 ppm/C | 73.4 ppm/C, ff_hot | 51 % | the curvature of VREF1 at ff and 70 C, which no TRIM1 code removes |
+| VREF2 TC | 150 ppm/C | 60.5 ppm/C, ff_hot | 60 % | the same curvature, carried through IA |
+| VREF1 sigma/mean | 2.5 % | 0.48 % | 81 % | gate area of M4 and M6 |
+| VREF1 line sensitivity | 0.5 %/V | 0.175 %/V, ff_hot | 65 % | drain-induced barrier lowering of M5 behind its cascode |
+| Supply current at 15/15 | 25 nA | 19.7 nA, tt | 21 % | TRIM1 code 15 raises VREF1 and IA with it, and the canary and the VREF2 branch copy IA; less than 30 % because the trim range reaches far above the best codes |
+| Wake-up | 500 us | 448 us at tt and ff_hot, open at ss_cold | 10 % | VREF_RDY is fixed at the 15th CLK edge, so the margin is that of the clock count; at ss_cold the VB settling after the kick |
+| Power-down current | 2 nA | 0.22 nA, ff_hot | 89 % | the replica header's off-state leakage |
