@@ -36,7 +36,7 @@ Figures come from `signoff run signoff/culvet.toml` on commit 5864359, with gmin
 | VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.17 %/V | ff_hot |
 | Supply current, codes 15/15, clock stopped | at most 25 nA | 19.7 nA | tt |
 | Power-down current | at most 2 nA | 0.22 nA | ff_hot |
-| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | WAKEUP_TT us at tt and ff_hot, open at ss_cold | |
+| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 us at tt and ff_hot, open at ss_cold | |
 | Error from 0.3 V and 0.6 V, untrimmed | at most 10 % (tt), 20 % | 5.1 %, 13.9 % | tt, ss_cold |
 | VREF1 after a start from the zero-current state | at least 200 mV | 286 mV | tt |
 | VREF1 PSRR at 1 kHz, stretch | at least 40 dB | 43.6 dB | tt |

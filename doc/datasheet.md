@@ -46,8 +46,8 @@ Figures from `signoff run signoff/culvet.toml` on commit 5864359 (core extracted
 | VREF1 TC after trim, 10 mismatch samples | best TRIM1 code of each sample | 44.3 (worst) | | | ppm/C |
 | Supply current | codes 15/15, clock stopped | 19.7 | | | nA |
 | Power-down current | PD high | | | 0.22 | nA |
-| Wake-up | PD falling to both outputs within 1 % and VREF_RDY | 448 | not met | FF_WAKE | us |
-| VREF_RDY after both outputs settle | | 100 | not met | FF_MARGIN | us |
+| Wake-up | PD falling to both outputs within 1 % and VREF_RDY | 448 | not met | 448 | us |
+| VREF_RDY after both outputs settle | | 100 | not met | 275 | us |
 
 At ss_cold VREF_RDY rises at 448 us with VREF1 about 4 % below its final value, so the wake-up there is not met, and the sign-off bench gives no figure because its DC point with the replica joined does not converge with the extracted core. At ff, 70 C, VDD 1.5 V with codes 15/15 the headroom canary holds VREF_RDY low. Both are open; the design notes give the causes.
 
