@@ -2,14 +2,14 @@
 
 CI runs every bench at three corners (tt, ss_cold and ff_hot), which pair slow process with low supply and cold, and fast process with high supply and heat. The specification's ranges also allow the crossings of those extremes, so we run the shortest bench of each block once at each crossing, outside CI, at the best codes of the crossing and at codes 0/0 and 15/15.
 
-These results are from the cells of base commit 7867922 (unchanged on this branch), simulated on the schematic with estimated wire loads and junction areas. They were made on commit 3cd1448 with
+These results come from commit f858b37, with the core simulated from its extracted layout (the crossings configuration includes signoff/culvet.toml and its layout key) and the other blocks from their schematics with estimated wire loads and junction areas. They were made with
 
 ```
-make rtl
+make rtl layout
 make crossings
 ```
 
-which wrote build/crossings/results.md (80 runs, 9 with a non-zero exit). Nothing here comes from an extracted layout, and no mismatch sample was run.
+which wrote build/crossings/results.md (80 runs, 13 with a non-zero exit). No mismatch sample was run. An earlier run on the cells of commit 7867922 (before the start-up latch, the phase split and the drawn core) found the RV4 and RV5 faults; the findings below say which of them remain.
 
 ## Corners
 
@@ -40,38 +40,38 @@ The wakeup bench, which times the boost against the 1% settling of both outputs,
 
 ## Results
 
-The best codes depend only on the process, because the search is a DC analysis at 1.8 V: 9/8 at ss (30.3 and 30.8 ppm/C) and 3/9 at ff (73.4 and 60.5 ppm/C). The MIM corner changes no DC figure, so spread, gmin and pd agree exactly between ss_cold and ss_cold_cap_low.
+The best codes depend only on the process, because the search is a DC analysis at 1.8 V: 9/8 at ss (30.4 and 30.9 ppm/C) and 3/9 at ff (73.4 and 60.5 ppm/C). The MIM corner changes no DC figure, so spread and gmin agree exactly between ss_cold and ss_cold_cap_low.
 
 | Corner | Codes | VREF1, VREF2 (spread) | gmin shift | VREF1 at the end of startup | Power-down VDD, VCCD | VREF_RDY | Idle VDD, VCCD |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 9/8 | 273.2, 545.8 mV | 0.013 mV | 291.8 mV | 0.0038, 0.0026 nA | 498.3 us | 0.75, 0.0023 nA |
-| ss_cold | 0/0 | 242.2, 438.5 mV | no figure | 262.1 mV | 0.0036, 0.0010 nA | 498.3 us | 0.24, 0.0008 nA |
-| ss_cold | 15/15 | 287.5, 598.0 mV | 0.010 mV | 303.2 mV | 0.0037, 0.0051 nA | 498.3 us | 1.36, 0.0049 nA |
-| ss_cold_high | 9/8 | 273.6, 547.1 mV | 0.018 mV | 293.3 mV | 0.080, 0.0085 nA | 467.8 us | 0.78, 0.0082 nA |
-| ss_cold_high | 0/0 | 243.4, 441.9 mV | 0.038 mV | 263.1 mV | 0.076, 0.0070 nA | 467.8 us | 0.29, 0.0067 nA |
-| ss_cold_high | 15/15 | 287.7, 598.9 mV | 0.013 mV | 305.5 mV | 0.079, 0.011 nA | 467.8 us | 1.37, 0.011 nA |
-| ff_hot_low | 3/9 | 278.9, 562.1 mV | 0.0004 mV | 278.9 mV | 0.098, 0.785 nA | 467.8 us | 58.4, 0.785 nA |
-| ff_hot_low | 0/0 | 254.7, 450.7 mV | 0.0007 mV | 254.7 mV | 0.098, 0.785 nA | 467.8 us | 27.8, 0.785 nA |
-| ff_hot_low | 15/15 | 337.5, 704.9 mV | 0.0001 mV | no figure | 0.098, 0.784 nA | never | no figure |
-| ss_cold_cap_low | 9/8 | 273.2, 545.8 mV | 0.013 mV | 287.1 mV | 0.0038, 0.0026 nA | 467.8 us | 0.72, 0.0023 nA |
-| ss_cold_cap_low | 0/0 | 242.2, 438.5 mV | no figure | 256.4 mV | 0.0036, 0.0010 nA | 467.8 us | 0.23, 0.0008 nA |
-| ss_cold_cap_low | 15/15 | 287.5, 598.0 mV | 0.010 mV | 292.8 mV | 0.0037, 0.0051 nA | 467.8 us | 1.31, 0.0049 nA |
-| ff_hot_cap_high | 3/9 | 279.1, 563.0 mV | 0.0005 mV | 279.1 mV | 0.212, 0.048 nA | 467.8 us | 59.0, 0.048 nA |
-| ff_hot_cap_high | 0/0 | 254.9, 451.7 mV | 0.0010 mV | 254.8 mV | 0.210, 0.048 nA | 467.8 us | 28.0, 0.048 nA |
-| ff_hot_cap_high | 15/15 | 337.7, 706.3 mV | 0.0002 mV | 337.7 mV | 0.211, 0.047 nA | 467.8 us | 260.3, 0.047 nA |
+| ss_cold | 9/8 | 273.2, 545.8 mV | 0.0187 mV | 290.5 mV | no figure | 467.8 us | 0.738, 0.0024 nA |
+| ss_cold | 0/0 | 242.2, 438.5 mV | 0.0381 mV | 261.5 mV | no figure | 467.8 us | 0.239, 0.00072 nA |
+| ss_cold | 15/15 | 287.5, 598.0 mV | 0.0141 mV | 301.9 mV | no figure | 467.8 us | 1.35, 0.0047 nA |
+| ss_cold_high | 9/8 | 273.6, 547.1 mV | 0.0235 mV | 292.1 mV | 0.0916, 0.0035 nA | 467.8 us | 0.795, 0.0034 nA |
+| ss_cold_high | 0/0 | 243.4, 441.9 mV | 0.0469 mV | 262.2 mV | 0.0882, 0.0019 nA | 467.8 us | 0.328, 0.0012 nA |
+| ss_cold_high | 15/15 | 287.7, 598.9 mV | 0.0175 mV | 304.8 mV | 0.0913, 0.006 nA | 467.8 us | 1.4, 0.0058 nA |
+| ff_hot_low | 3/9 | 278.9, 562.0 mV | 0.000228 mV | 278.9 mV | 0.1, 0.074 nA | 467.8 us | 58.3, 0.074 nA |
+| ff_hot_low | 0/0 | 254.7, 450.7 mV | 0.000471 mV | 254.7 mV | 0.1, 0.075 nA | 467.8 us | 27.7, 0.075 nA |
+| ff_hot_low | 15/15 | 337.4, 704.9 mV | 0.000109 mV | no figure | 0.0998, 0.073 nA | never | no figure |
+| ss_cold_cap_low | 9/8 | 273.2, 545.8 mV | 0.0187 mV | 286.3 mV | no figure | 467.8 us | 0.717, 0.0024 nA |
+| ss_cold_cap_low | 0/0 | 242.2, 438.5 mV | 0.0381 mV | 256.4 mV | no figure | 467.8 us | 0.255, 0.00013 nA |
+| ss_cold_cap_low | 15/15 | 287.5, 598.0 mV | 0.0141 mV | 291.5 mV | no figure | 467.8 us | 1.31, 0.0047 nA |
+| ff_hot_cap_high | 3/9 | 279.1, 563.0 mV | 0.000394 mV | 279.1 mV | 0.221, 0.056 nA | 467.8 us | 58.9, 0.056 nA |
+| ff_hot_cap_high | 0/0 | 254.9, 451.7 mV | 0.000845 mV | 254.9 mV | 0.22, 0.057 nA | 467.8 us | 28, 0.057 nA |
+| ff_hot_cap_high | 15/15 | 337.7, 706.2 mV | 0.000166 mV | 337.7 mV | 0.22, 0.055 nA | 467.8 us | 260, 0.055 nA |
 
 The VREF_RDY times are from the start of the record, with PD falling at 20 us.
 
 ## Failures and findings
 
-The headroom canary blocks the wake-up at ff_hot_low with codes 15/15, the case of the design review's finding RV4 ("Review of the first macro"). The startup bench ends with LOOP_OK low and 324 nA from VDD, so it prints no figure, and in the idle bench VREF_RDY never rises. At the best codes and at 0/0 the same crossing wakes up normally. This is a fault of the cells and must be mended there. A project row on idle.rdy_us at ff, 70 C, 1.5 V with codes 15/15 will then hold it.
+The headroom canary still blocks the wake-up at ff_hot_low with codes 15/15 (finding RV4 of the design review). The startup bench ends with LOOP_OK low, so it prints no figure, and in the idle bench VREF_RDY never rises. At the best codes and at 0/0 the same crossing wakes up normally. The project row rdy_at_low_vdd_hot holds this case and is open.
 
-With VDD at 1.5 V and VCCD at 1.95 V (ff_hot_low) the macro draws 0.78 nA from VCCD, both in power-down and after wake-up, against 0.048 nA with both rails at 1.95 V. This is the PMOS on VCCD gated from the VDD domain of finding RV5, and it is also a fault of the cells.
+The VCCD leak of finding RV5 is gone: with VDD at 1.5 V and VCCD at 1.95 V (ff_hot_low) the macro now draws 0.074 nA from VCCD in power-down, against 0.78 nA in the earlier run.
 
-The gmin bench gives no figure at ss with codes 0/0 (both MIM corners), as at ss_cold with 8/8 in CI: the operating point with gmin at 1e-17 does not converge. The logs show ngspice's gmin and source stepping failing on the nodes of the disabled replica and of the start-up sense (VBR, VREF1R, MIDR, GR, K), which only leakage holds. Where both points converge, the largest shift is 0.038 mV (ss_cold_high, 0/0), within the 0.1 mV of the gmin_independence row.
+The pd bench gives no figure at ss_cold and ss_cold_cap_low. At 9/8 the power-down operating point does not converge (gmin and source stepping fail), and at 0/0 and 15/15 the bench's check that the leaves add up to the whole macro fails by 1.5 to 1.9 % on about 4 pA. The power-down rows are taken at ff_hot, where the split agrees, so this affects no row, but the bench is not usable at the slow, cold corner.
 
-At ss_cold VREF_RDY rises one clock period later (498.3 us) than at every other crossing, including ss_cold_cap_low, so the high MIM capacitance costs the wake-up one CLK period at the slow corner. It is the last edge of the idle bench's clock, which the bench accepts up to 505 us.
+The gmin bench now gives a figure at every crossing, at most 0.047 mV (ss_cold_high, 0/0), within the 0.1 mV of the gmin_independence row. The raised operating-point iteration limits made the difference.
 
-At the ss crossings the startup bench ends 530 us after the VDD dip with VREF1 still 2 to 8 % above the spread bench's operating point at the same codes (291.8 mV against 273.2 mV at ss_cold, 9/8), which is the slow loop mode of finding RV2. The bench only asks for 200 mV, so it passes.
+At the ss crossings the startup bench ends 530 us after the VDD dip with VREF1 still 5 to 8 % above the spread bench's operating point at the same codes (290.5 mV against 273.2 mV at ss_cold, 9/8), which is the slow loop mode of finding RV2. The bench only asks for 200 mV, so it passes.
 
-The supply row (at most 25 nA) belongs to tt alone, but signoff sim judges it at every corner that it is asked for. Five of the nine non-zero exits are idle runs at 70 C where that row shows as missed (28 to 260 nA), which is no failure of the specification. The other four are the runs without a figure listed above: gmin with codes 0/0 at the two ss crossings at 1.5 V, and startup and idle at ff_hot_low with codes 15/15.
+The supply row (at most 25 nA) belongs to tt alone, but signoff sim judges it at every corner that it is asked for. Five of the thirteen non-zero exits are idle runs at 70 C where that row shows as missed (28 to 260 nA), which is no failure of the specification. The others are the six pd runs at the ss crossings at 1.5 V and the startup and idle runs at ff_hot_low with codes 15/15 described above.
