@@ -120,6 +120,9 @@ The kit's deep n-well to substrate diode leaks about 28 pA at 70 C for a 900 um2
 
 ## The drawn core coupled the supply onto VB
 
+Once drawn, the core and the level shifters inside it lost their estimated wire loads, because the extracted netlist carries the real ones and LVS refuses ideal capacitors. The level shifters of the power-down block and the replica, still schematics, lost them too (1 fF each).
+
+
 The first drawn core ran the VB trunk over the PMOS mirror's VDD n-well and beside G, giving 41.7 fF from VB to VDD and 21 fF from G to VB in the extracted netlist. VB is a nanoampere node inside the loop, so the VREF1 supply rejection at 1 kHz fell from 56 dB on the schematic to 36.7 dB, and a 20 us dip to 0.9 V at ss_cold moved both outputs by 2.5 %. Each mirror row now has its own n-well, and the tracks are ordered with VSS shields between the supply-following nets and VB and the outputs. VB to VDD is now 2.3 fF and G to VB 1.8 fF, the supply rejection is 43.6 dB, and the dip at ss_cold moves the outputs by 1.06 % and 1.22 %, still just past the 1 % of the project's dip row, which is listed as open.
 
 ## Margins
