@@ -25,10 +25,7 @@ def loads():
 def circuit(corner):
     """The core with PD and the kick off, TRIM2 at the default code."""
     lines = [f"vdd vdd 0 {corner.vdd:g}", f"vccd vccd 0 {corner.vccd:g}",
-             bench.held_input("pdh", 0), bench.held_input("kb", corner.vdd)]
-    for array in (1, 2):
-        bits = bench.code_bits(bench.DEFAULT_CODE)
-        lines += [bench.held_input(pin, bit * corner.vccd) for pin, bit in zip(bench.TRIM_PINS[array], bits)]
+             bench.held_input("pdh", 0), bench.held_input("kb", corner.vdd), *bench.held_codes(corner.vccd)]
     return "\n".join(lines + [DUT, loads(), NODESET.format(vdd=corner.vdd)])
 
 

@@ -3,6 +3,7 @@
 import os
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -28,7 +29,8 @@ VDD = VCCD = 1.8
 def typical_corner(folder):
     """The benches' corner, with the kit's tt models and the schematic leaves in place of signoff's files."""
     header = folder / "header.spice"
-    header.write_text(f".lib {PDK} tt\n.option gmin=1e-15 itl1=500 itl2=500\n.param vdd={VDD} vccd={VCCD}\n")
+    options = tomllib.loads((ROOT / "signoff/culvet.toml").read_text())["spice"]["options"]
+    header.write_text(f".lib {PDK} tt\n.option {options}\n.param vdd={VDD} vccd={VCCD}\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join(f".include {ROOT}/cells/{leaf}.spice\n" for leaf in LEAVES))
     return bench.Corner(folder, header, netlist, VDD, VCCD, 27.0)

@@ -122,12 +122,18 @@ def include(name):
     return source_text(COMMON / name).replace("$ROOT", str(ROOT))
 
 
+def held_codes(vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE):
+    """Both trim codes held on the pins t1_0 to t2_3 at VCCD levels."""
+    return [held_input(pin, bit * vccd)
+            for array, code in ((1, trim1), (2, trim2))
+            for pin, bit in zip(TRIM_PINS[array], code_bits(code))]
+
+
 def dc_circuit(vdd, vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE, pd=0, macro=None):
     """The macro with fixed inputs and the replica off, for DC analyses."""
     lines = [f"vdd vdd 0 {vdd:g}", f"vccd vccd 0 {vccd:g}", held_input("pd", pd * vccd)]
     lines += [held_input(node, 0) for node in ("ren", "ben")]
-    for array, code in ((1, trim1), (2, trim2)):
-        lines += [held_input(pin, bit * vccd) for pin, bit in zip(TRIM_PINS[array], code_bits(code))]
+    lines += held_codes(vccd, trim1, trim2)
     return "\n".join(lines + [include("macro.inc") if macro is None else macro])
 
 
@@ -251,15 +257,17 @@ def search_control(vccd, arrays=(1, 2), keep=()):
     # Each sweep starts at the temperature where the last one ended. With the
     # extracted core at ss_cold, a jump from 70 back to 0 C left the first
     # operating point to ngspice's transient fallback.
-    sweeps = 0
+    rising = True
     for array, output in zip(arrays, ("vref1", "vref2")):
         lines += ["setplot const", f"let spread{array} = 1e30",
                   *(f"let pick{array}_{bit} = 0" for bit in range(4))]
         for code in SEARCH_ORDER:
-            first, last = (TEMPERATURES[0], TEMPERATURES[-1])[::1 - 2 * (sweeps % 2)]
-            sweeps += 1
-            lines += ["", *set_trim(array, code, vccd),
-                      f"dc temp {first:g} {last:g} {step if last > first else -step:g}",
+            if rising:
+                sweep = f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {step:g}"
+            else:
+                sweep = f"dc temp {TEMPERATURES[-1]:g} {TEMPERATURES[0]:g} {-step:g}"
+            rising = not rising
+            lines += ["", *set_trim(array, code, vccd), sweep,
                       f"wrdata {sweep_file(array, code)} {columns}",
                       f"let spread = (vecmax(v({output})) - vecmin(v({output}))) / mean(v({output}))",
                       f"if spread < const.spread{array}",
