@@ -98,7 +98,7 @@ TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes 
 
 ![Wake-up at tt, 1.8 V, 27 C, with the sequencer in d_cosim](figures/wakeup_tt.png)
 
-Both plots were made by `scripts/figures.py` from the schematic.
+Both plots and the trim table were made by `scripts/figures.py` on the cells of commit f858b37, from the schematic (the core without its wire loads), with the configuration's simulator options.
 
 ## Area
 

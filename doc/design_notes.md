@@ -72,7 +72,7 @@ ngspice puts 1e-12 S across every junction by default, times m. At ss_cold that 
 
 ## The DC operating point failed at ss_cold with the extracted core
 
-With the drawn core in the macro, the trim search at ss_cold fell back to a transient operating point, which the benches reject. Raising the operating-point iteration limits (itl1 and itl2 at 500) in every configuration let the Newton iterations converge directly, and the gmin bench then also gives a figure at ss_cold, where its second solution at gmin 1e-17 had failed before.
+With the drawn core in the macro, the trim search at ss_cold fell back to a transient operating point, which the benches reject. Raising the operating-point iteration limits (itl1 and itl2 at 500) in every configuration let the Newton iterations converge directly, and the gmin bench then also gives a figure at ss_cold, where its second solution at gmin 1e-17 had failed before. Later, with the shielded layout, the first point of a temperature sweep that jumped back from 70 to 0 C fell back again, so the trim search now sweeps up and down in turn and each sweep starts where the last one ended. The wakeup bench's DC point with the replica joined at ss_cold still falls back, and neither 2,000 iterations nor a sweep of VDD from 1.8 V cured it, so that bench gives no figure at ss_cold.
 
 ## The tail removed almost nothing
 
