@@ -1,6 +1,12 @@
 # Culvet datasheet
 
-Culvet gives two references to the sleep domain of a microcontroller: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.55 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 6 to 20 nA, with a wake-up sequencer on the 1.6 to 1.95 V digital supply of the host. Figures come from ngspice with gmin at 1e-15 (sky130A). In the macro runs the core with its trim arrays is simulated from its drawn, extracted layout and the other blocks from their schematics with estimated wire loads; each table says which.
+Culvet gives two references to the sleep domain of a microcontroller on SKY130: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.55 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 6 to 20 nA, has a power-down pin and two 4-bit trims, and raises VREF_RDY once both outputs have settled after power-down.
+
+## Design
+
+VREF1 is the gate-source difference of a thick-oxide NMOS (M6) and a group of thin-oxide NMOS (M4) that carry the same current in a self-biased loop with neither amplifier nor resistor. The threshold gap between the two device types falls with temperature and cancels the PTAT term m V_T ln K4 of the thin devices, whose width ratio K4 TRIM1 sets. M4 sits in its own p-well with its body on VREF1. A PMOS mirror copies the loop current IA into two stacked diode-connected NMOS, which give VREF2; TRIM2 sets that mirror's ratio N.
+
+The loop settles slowly, because its current is a few nanoamperes and each output carries 5 pF. A replica of the core at 32 times its width is joined to the outputs during wake-up, so they charge quickly without any change of current density. A kick starts the loop from its zero-current state and releases once VREF1 is near its final value. A headroom canary and the kick's own state give loop_ok, which tells the sequencer that the loop runs. The sequencer (culvet_seq, on VCCD) counts CLK periods for the kick, the boost with the replica joined and a short tail, registers the trim codes, and raises VREF_RDY from a flip-flop.
 
 ## Pins
 
@@ -13,13 +19,13 @@ Culvet gives two references to the sleep domain of a microcontroller: VREF1 near
 | CLK | input | VCCD | 32.768 kHz sleep clock |
 | TRIM1[3:0] | input | VCCD | VREF1 slope (thin-device width), default 8 |
 | TRIM2[3:0] | input | VCCD | VREF2 slope (VREF2 mirror ratio), default 8 |
-| VREF1 | output | about 0.28 V | for 5 pF of cap_mim_m3_1 and a next-stage gate |
-| VREF2 | output | about 0.57 V | for 5 pF of cap_mim_m3_1 and a next-stage gate |
+| VREF1 | output | about 0.27 V | for 5 pF of cap_mim_m3_1 and a next-stage gate |
+| VREF2 | output | about 0.55 V | for 5 pF of cap_mim_m3_1 and a next-stage gate |
 | VREF_RDY | output | VCCD | high once both outputs have settled |
 
 ## Operation
 
-With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value within about 60 us. After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY, on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase.
+With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value within about 60 us. After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase.
 
 After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply dip that takes VDD below 1.0 to 1.25 V (depending on the corner), or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge.
 
@@ -29,79 +35,35 @@ The host must keep two rules:
 
 ## Electrical characteristics
 
-Figures from `signoff run signoff/culvet.toml` on commit 5864359 (core extracted, other blocks schematic), except the wake-up, which comes from `signoff sim signoff/culvet.toml wakeup` on commit 3196dfa.
+The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, 0 C, resistors and capacitors high) and ff_hot (1.95 V, 70 C, low), with VCCD at 1.8, 1.6 and 1.95 V; a condition in the table overrides the corner's. Every figure is ngspice with gmin at 1e-15 on the sky130A models. The netlist column says what was simulated: "extracted" means that the core (culvet_core with both trim arrays) came from its drawn and extracted layout, with the start-up, power-down and replica blocks as schematics with estimated wire loads; "schematic" means that every block was a schematic. A row with samples gives the worst sample, and an empty cell is a corner where the row is not judged.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| VDD, temperature | corner | 1.8 V, 27 C | 1.5 V, 0 C | 1.95 V, 70 C | |
-| Best trim codes (TRIM1/TRIM2) | TC search at 1.8 V, 0 to 70 C | 5/9 | 9/8 | 3/9 | |
-| VREF1 | best codes, 1.8 V, 27 C | 271.9 | 272.8 | 280.4 | mV |
-| VREF2 | best codes, 1.8 V, 27 C | 547.9 | 545.3 | 564.8 | mV |
-| VREF1 TC, box method | best codes, 1.8 V, 0 to 70 C | 31.3 | 30.4 | 73.4 | ppm/C |
-| VREF2 TC, box method | best codes, 1.8 V, 0 to 70 C | 19.4 | 30.9 | 60.5 | ppm/C |
-| VREF1 line sensitivity | best TRIM1 code, 1.5 to 1.95 V, 27 C | 0.167 | 0.168 | 0.175 | %/V |
-| VREF1 supply rejection | 1 kHz, codes 8/8 | 43.6 | 44.0 | 54.9 | dB |
-| Worst error from 0.3 V and 0.6 V | codes 8/8, after wake-up | 5.1 | 13.9 | 2.7 | % |
-| VREF1 sigma/mean | 30 mismatch samples, codes 8/8 | 0.48 | | | % |
-| VREF1 TC after trim, 10 mismatch samples | best TRIM1 code of each sample | 44.3 (worst) | | | ppm/C |
-| Supply current | codes 15/15, clock stopped | 19.7 | | | nA |
-| Power-down current | PD high | | | 0.22 | nA |
-| Wake-up | PD falling to both outputs within 1 % and VREF_RDY | 448 | not met | 448 | us |
-| VREF_RDY after both outputs settle | | 100 | not met | 275 | us |
+<!-- run: not yet made -->
+<!-- electrical table, generated by scripts/figures.py -->
+<!-- end of the generated electrical table -->
 
-At ss_cold VREF_RDY rises at 448 us with VREF1 about 4 % below its final value, so the wake-up there is not met, and the sign-off bench gives no figure because its DC point with the replica joined does not converge with the extracted core. At ff, 70 C, VDD 1.5 V with codes 15/15 the headroom canary holds VREF_RDY low. Both are open; the design notes give the causes.
+"No figure" marks a corner where the bench gave no figure. Not met today: the wake-up at ss_cold and at ss, 0 C, 1.95 V, where the kick leaves the loop's VB node about 0.3 V above its final value and VB settles too slowly, so VREF_RDY rises with VREF1 about 4 % low; VREF_RDY at ff, 70 C, VDD 1.5 V with codes 15/15, which the headroom canary holds low; a 20 us VDD dip to 0.9 V at ss_cold, which moves the outputs by just over 1 % without clearing VREF_RDY; and one of ten mismatch samples at tt, where VREF_RDY rises 13 us before VREF1 has settled. The design notes give the causes and the attempts.
 
 ## Trim
 
-TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes the output higher and more PTAT. The best codes found by the temperature sweeps of the sign-off run were 5/9 at tt, 9/8 at ss_cold and 3/9 at ff_hot. The table gives both outputs and the supply current at tt, 1.8 V and 27 C, one array stepped with the other at 8.
+TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes the output higher and more PTAT. The table gives VREF1 against TRIM1 with TRIM2 at 8, and VREF2 against TRIM2 with TRIM1 at the corner's best code, both in mV at 1.8 V and 25 C. The best codes of each corner are those of the TC search.
 
-<!-- trim table, generated by scripts/figures.py from the schematic at tt, 1.8 V, 27 C -->
-| Array | Code | VREF1 (mV) | VREF2 (mV) | IDD (nA) |
-|---|---|---|---|---|
-| TRIM1 | 0 | 245.1 | 489.9 | 2.98 |
-| TRIM1 | 1 | 251.2 | 502.5 | 3.54 |
-| TRIM1 | 2 | 256.9 | 513.6 | 4.15 |
-| TRIM1 | 3 | 262.2 | 524.1 | 4.81 |
-| TRIM1 | 4 | 267.2 | 534.1 | 5.54 |
-| TRIM1 | 5 | 271.9 | 543.4 | 6.32 |
-| TRIM1 | 6 | 276.4 | 552.4 | 7.16 |
-| TRIM1 | 7 | 280.6 | 560.8 | 8.06 |
-| TRIM1 | 8 | 284.7 | 569.0 | 9.04 |
-| TRIM1 | 9 | 288.6 | 576.7 | 10.07 |
-| TRIM1 | 10 | 292.3 | 584.2 | 11.18 |
-| TRIM1 | 11 | 295.9 | 591.3 | 12.36 |
-| TRIM1 | 12 | 299.4 | 598.2 | 13.61 |
-| TRIM1 | 13 | 302.7 | 604.8 | 14.93 |
-| TRIM1 | 14 | 305.9 | 611.2 | 16.32 |
-| TRIM1 | 15 | 309.0 | 617.4 | 17.79 |
-| TRIM2 | 0 | 284.4 | 518.3 | 7.80 |
-| TRIM2 | 1 | 284.5 | 526.9 | 7.96 |
-| TRIM2 | 2 | 284.5 | 534.6 | 8.12 |
-| TRIM2 | 3 | 284.5 | 541.5 | 8.28 |
-| TRIM2 | 4 | 284.6 | 547.9 | 8.43 |
-| TRIM2 | 5 | 284.6 | 553.8 | 8.58 |
-| TRIM2 | 6 | 284.6 | 559.2 | 8.74 |
-| TRIM2 | 7 | 284.7 | 564.2 | 8.89 |
-| TRIM2 | 8 | 284.7 | 569.0 | 9.04 |
-| TRIM2 | 9 | 284.7 | 573.4 | 9.19 |
-| TRIM2 | 10 | 284.7 | 577.6 | 9.33 |
-| TRIM2 | 11 | 284.8 | 581.6 | 9.48 |
-| TRIM2 | 12 | 284.8 | 585.3 | 9.63 |
-| TRIM2 | 13 | 284.8 | 588.9 | 9.78 |
-| TRIM2 | 14 | 284.8 | 592.3 | 9.92 |
-| TRIM2 | 15 | 284.8 | 595.6 | 10.07 |
+<!-- trim table, generated by scripts/figures.py -->
 <!-- end of the generated trim table -->
 
 ## Curves
 
-![VREF1 and VREF2 against temperature at tt, codes 8/8](figures/vref_vs_temperature.png)
+![VREF1 and VREF2 against temperature at the best codes of each corner](figures/vref_vs_temperature.png)
 
 ![Wake-up at tt, 1.8 V, 27 C, with the sequencer in d_cosim](figures/wakeup_tt.png)
 
-Both plots and the trim table were made by `scripts/figures.py` on the cells of commit f858b37, from the schematic (the core without its wire loads), with the configuration's simulator options.
+Both tables above and both plots are made by `python3 scripts/figures.py` from the files that the sign-off run named above leaves in build/signoff/culvet (spec/values.csv and the run folders of the tc and wakeup benches).
+
+## Model
+
+model/culvet_model.sv is a timed real-number model of the macro for chip simulations. It gives VREF1 and VREF2 against temperature, VDD and both codes, follows PD, and runs the real sequencer, so VREF_RDY in a chip simulation comes from the same logic as in silicon. Its parameters come from transistor runs at each corner; the row "Model against transistors" above gives its largest VREF1 error at temperatures and codes that its fit did not use.
 
 ## Area
 
-The drawn core with both trim arrays and its level shifters covers 33,381 um2 (culvet_core.area_um2 from `signoff run signoff/culvet_core.toml` on commit 5864359, which passes DRC, LVS and the core's TC row). The replica, start-up, power-down blocks and the two 5 pF loads are not drawn. The replica has 30,563 um2 of gate against the core's 959 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.13 mm2, dominated by the replica. This is an estimate, not a drawn figure.
+The drawn core with both trim arrays and its level shifters covers 33,381 um2 (culvet_core.area_um2 from `signoff run signoff/culvet_core.toml`, which passes DRC, LVS and the core's TC row). The replica, start-up, power-down blocks and the two 5 pF loads are not drawn. The replica has 30,563 um2 of gate against the core's 959 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.13 mm2, dominated by the replica. This is an estimate, not a drawn figure.
 
 ![Drawn core, made by layout/plot_layout.py from the GDS that layout/culvet_core.tcl writes](figures/culvet_core_layout.png)
