@@ -9,6 +9,7 @@ all: rtl layout
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -33,5 +34,5 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^[[:space:]]*$$' signoff/pending
 
-clean: clean-rtl
+clean: clean-rtl clean-flow
 	rm -rf build

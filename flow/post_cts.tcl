@@ -1,0 +1,8 @@
+# Port budgets against the built tree, then the repair that cts.tcl skipped
+set ::clock_tree_built 1
+source $::env(CULVET_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
