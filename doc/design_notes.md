@@ -138,3 +138,19 @@ The binding rows and what limits each. Figures from `signoff run signoff/culvet.
 | Supply current at 15/15 | 25 nA | 19.7 nA, tt | 21 % | TRIM1 code 15 raises VREF1 and IA with it, and the canary and the VREF2 branch copy IA; less than 30 % because the trim range reaches far above the best codes |
 | Wake-up | 500 us | 448 us at tt and ff_hot, open at ss_cold | 10 % | VREF_RDY is fixed at the 15th CLK edge, so the margin is that of the clock count; at ss_cold the VB settling after the kick |
 | Power-down current | 2 nA | 0.22 nA, ff_hot | 89 % | the replica header's off-state leakage |
+
+## Sequencer flow
+
+The stock flow routes culvet_seq on sky130hd in about 55 s (156 cells in the final netlist, 2,029 um2 at 59 % of a 60 um square core), and `benches/flow.py` takes about 90 s in all. The loads on the analog pins come from the netlist that signoff writes: with the drawn core each trim bit carries 23.7 fF of gate (two level shifters, core and replica) and 13 to 29 fF of extracted wiring, each enable 11.8 fF, and VREF_RDY the 20 fF next-stage load of the testbench. At 32.768 kHz every clocked path has about 20.5 us of setup slack, so the worst setup figure (4.2 ns at the slow library) is the 5 ns bound on loop_ok, which is kept in place of a full false path. The worst hold figure (0.16 ns at the fast library) is a removal check from PD.
+
+### loop_ok left an unconstrained endpoint
+
+With only set_max_delay and a hold false path on loop_ok, check_setup still reported the port without an input delay and the first synchroniser stage as unconstrained, and the bench refuses any such warning. loop_ok now has an input delay of 0 against CLK, which the max-delay bound overrides.
+
+### Unused outputs looked like missing parasitics
+
+The SPEF has no net for the tree's dummy loads or for the unused LO output of a tie cell, so report_parasitic_annotation lists them as unannotated drivers. The bench now counts only unannotated drivers of nets with a load; without the SPEF the same count is 156.
+
+### The rows saw no figure
+
+The bench first printed flow_setup_slack_ns and its siblings, and signoff found no value for flow.setup_slack_ns: it reads the figure's name after the bench name. The bench now prints setup_slack_ns, hold_slack_ns and route_violations.
