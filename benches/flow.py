@@ -136,16 +136,19 @@ def read_spice(path, subcircuits, top, seen=None):
     text = source_text(path).replace("$ROOT", str(ROOT))
     current = None
     for line in logical_lines(text):
-        line = line.split(";")[0].strip().lower()
+        line = line.split(";")[0].strip()
         if not line or line.startswith("*"):
             continue
-        words = line.split()
-        keyword = words[0]
-        if keyword in (".include", ".inc"):
+        if line.split()[0].lower() in (".include", ".inc"):
+            words = line.split()
             if len(words) != 2:
                 raise BenchError(f"{path}: {line!r} names no single file")
             read_spice(path.parent / words[1].strip("'\""), subcircuits, top, seen)
-        elif keyword == ".subckt":
+            continue
+        line = line.lower()
+        words = line.split()
+        keyword = words[0]
+        if keyword == ".subckt":
             if current is not None:
                 raise BenchError(f"{path}: {words[1]} is defined inside {current.name}")
             ports = []

@@ -34,4 +34,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CULVET_FLOW)/post_cts.tcl
 export CULVET_SDC = $(SDC_FILE)
 
+# tie cells
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(CULVET_FLOW)/tie_padding.tcl
+export PRE_DETAIL_PLACE_TCL = $(CULVET_FLOW)/tie_padding.tcl
+export PRE_CTS_TCL = $(CULVET_FLOW)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(CULVET_FLOW)/tie_padding.tcl
+
 export NUM_CORES ?= 2
