@@ -15,11 +15,14 @@ setup() {
 
     # Tools of the machine image that no registry serves; a missing one stops the run.
     local tool
-    for tool in ngspice iverilog vvp magic signoff; do
+    for tool in ngspice iverilog vvp magic openroad yosys signoff; do
         command -v "$tool" >/dev/null 2>&1 || { echo "culvet: $tool is not installed" >&2; exit 1; }
     done
     test -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" \
         || { echo "culvet: the sky130A PDK is missing under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+    export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+    test -f "$FLOW_HOME/Makefile" \
+        || { echo "culvet: OpenROAD-flow-scripts are missing under $FLOW_HOME" >&2; exit 1; }
 }
 
 case "${1:-}" in
