@@ -18,8 +18,9 @@ setup() {
     for tool in ngspice iverilog vvp magic openroad yosys signoff; do
         command -v "$tool" >/dev/null 2>&1 || { echo "culvet: $tool is not installed" >&2; exit 1; }
     done
-    test -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" \
-        || { echo "culvet: the sky130A PDK is missing under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+    export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+    test -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" \
+        || { echo "culvet: the sky130A PDK is missing under $PDK_ROOT" >&2; exit 1; }
     export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
     test -f "$FLOW_HOME/Makefile" \
         || { echo "culvet: OpenROAD-flow-scripts are missing under $FLOW_HOME" >&2; exit 1; }
