@@ -138,3 +138,7 @@ The binding rows and what limits each. Figures from `signoff run signoff/culvet.
 | Supply current at 15/15 | 25 nA | 19.7 nA, tt | 21 % | TRIM1 code 15 raises VREF1 and IA with it, and the canary and the VREF2 branch copy IA; less than 30 % because the trim range reaches far above the best codes |
 | Wake-up | 500 us | 448 us at tt and ff_hot, open at ss_cold | 10 % | VREF_RDY is fixed at the 15th CLK edge, so the margin is that of the clock count; at ss_cold the VB settling after the kick |
 | Power-down current | 2 nA | 0.22 nA, ff_hot | 89 % | the replica header's off-state leakage |
+
+## Sequencer bench and reset test
+
+The reset test first reported VREF_RDY high just after PD in one random trial. The trial had deposited a one into the VREF_RDY flop while loop_ok was already low, and a Verilog flop clears on the rising edge of its clear, which had come before the deposit. A real flop with its clear asserted cannot hold a one. The reset test now deposits the random states with PD low and loop_ok high and drives the trial's inputs afterwards, so a clear that they assert reaches the flops as an edge.
