@@ -343,16 +343,28 @@ module culvet_seq_tb;
         end_case(phase == READY ? 3 : 1);
     endtask
 
+    // State after the first edge that follows a dropout
+    task automatic expect_restart(input phase_t phase);
+        @(negedge clk);
+        if (phase == SYNC)
+            check(!dut.sequencer.replica_en, "the kick started during the synchroniser");
+        else
+            check(dut.sequencer.replica_en && !dut.sequencer.boost_en,
+                  "no kick on the first edge after the dropout");
+    endtask
+
     // A VDD dip over three edges clears loop_ok
     task automatic loop_lost(input phase_t phase);
         int rise_at;
         begin_case({"loop_lost_in_", phase_name(phase)});
         reach_phase(phase);
         #(2us) vdd = DIP_VDD;
-        repeat (3) @(negedge clk);
+        #(2us);
+        check(loop_falls > 0, $sformatf("loop_ok stayed high 2 us into a dip to %0.2f V", DIP_VDD));
+        expect_restart(phase);
+        repeat (2) @(negedge clk);
         check(vref_rdy === 1'b0, "VREF_RDY high during the dip");
         #(2us) vdd = vdd_nominal;
-        check(loop_falls > 0, $sformatf("loop_ok stayed high in a dip to %0.2f V", DIP_VDD));
         await_ready(clk_edges, 3 * READY_EDGE, "rerun", rise_at);
         rise_at = rise_edge - loop_back_edge;
         check(rise_at <= READY_EDGE,
@@ -360,7 +372,9 @@ module culvet_seq_tb;
         end_case(phase == READY ? 3 : 1);
     endtask
 
-    // loop_ok falls and returns between two edges, which the synchroniser misses
+    // A 6 us dip between two edges. The restart must take the first edge,
+    // also where loop_ok is back before it and the synchroniser never sees
+    // the dropout.
     task automatic loop_lost_between_edges(input phase_t phase);
         int rise_at, edges_before;
         begin_case({"loop_lost_between_edges_in_", phase_name(phase)});
@@ -369,16 +383,11 @@ module culvet_seq_tb;
         #(2us) vdd = DIP_VDD;
         #(6us) vdd = vdd_nominal;
         #(5us);
-        check(loop_falls > 0, $sformatf("loop_ok stayed high in a dip to %0.2f V", DIP_VDD));
-        check(dut.loop_ok === 1'b1 && clk_edges == edges_before,
-              "loop_ok was still low at the next edge, so the dropout was not between edges");
+        check(loop_falls > 0 && clk_edges == edges_before,
+              $sformatf("loop_ok stayed high in a dip to %0.2f V", DIP_VDD));
         check(vref_rdy === 1'b0, "VREF_RDY high after the dropout");
-        if (phase != SYNC) begin
-            @(negedge clk);
-            check(dut.sequencer.replica_en && !dut.sequencer.boost_en,
-                  "no kick on the first edge after the dropout");
-        end
-        await_ready(clk_edges, 2 * READY_EDGE, "rerun", rise_at);
+        expect_restart(phase);
+        await_ready(clk_edges, 3 * READY_EDGE, "rerun", rise_at);
         rise_at = rise_edge - loop_back_edge;
         check(rise_at <= READY_EDGE,
               $sformatf("VREF_RDY rose on edge %0d after loop_ok returned, later than %0d", rise_at, READY_EDGE));
@@ -425,8 +434,11 @@ module culvet_seq_tb;
         for (int i = 0; i < 5 && code_loads == 0; i++)
             @(posedge clk);
         #1;
-        check(code_loads > 0 && load_edge - change_edge == 3,
-              $sformatf("codes loaded on edge %0d after the last change, not 3", load_edge - change_edge));
+        if (code_loads == 0)
+            fail("no code load within 5 edges of the last change");
+        else
+            check(load_edge - change_edge == 3,
+                  $sformatf("codes loaded on edge %0d after the last change, not 3", load_edge - change_edge));
         check(vref_rdy === 1'b0, "VREF_RDY high after the loading edge");
         await_ready(clk_edges, 3 * READY_EDGE, "rerun", rise_at);
         check(code_loads == 1 && loaded_codes.size() == 1 && loaded_codes[0] == {code1, code2},
