@@ -154,7 +154,10 @@ def corner_name(environment):
 
 
 def measure(corner, environment=os.environ):
-    from benches.model import fit_corner
+    try:
+        from benches.model import fit_corner
+    except ImportError as error:
+        raise bench.BenchError(f"the model's fit cannot be loaded: {error}") from None
 
     name = corner_name(environment)
     folder = corner.folder.resolve()
