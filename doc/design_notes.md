@@ -154,3 +154,7 @@ The SPEF has no net for the tree's dummy loads or for the unused LO output of a 
 ### The rows saw no figure
 
 The bench first printed flow_setup_slack_ns and its siblings, and signoff found no value for flow.setup_slack_ns: it reads the figure's name after the bench name. The bench now prints setup_slack_ns, hold_slack_ns and route_violations.
+
+## Sequencer bench and reset test
+
+The reset test first reported VREF_RDY high just after PD in one random trial. The trial had deposited a one into the VREF_RDY flop while loop_ok was already low, and a Verilog flop clears on the rising edge of its clear, which had come before the deposit. A real flop with its clear asserted cannot hold a one. The reset test now deposits the random states with PD low and loop_ok high and drives the trial's inputs afterwards, so a clear that they assert reaches the flops as an edge.
