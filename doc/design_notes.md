@@ -106,6 +106,18 @@ These figures come from the schematic with scratch decks at the benches' conditi
 
 The wake-up with 10 fixed-seed mismatch samples at ss_cold was run once (`signoff sim signoff/culvet.toml wakeup --corner ss_cold --samples 10`, on commit c3c2b29 with the extracted core before its wiring was shielded). All 10 samples fail as the nominal run does: VREF1 is still about 2 % below its own DC value at the end of the 4 ms record, so the run says nothing yet about the core-to-replica offset at ss_cold.
 
+## One mismatch sample settles after VREF_RDY at tt (open)
+
+With the phase split of 3 kick, 8 boost and 1 tail periods, one of the 10 fixed-seed samples at tt settles 13 us after VREF_RDY rises. The offset between core and replica (sigma 0.27 % on VREF1 and 0.5 % on VREF2 at the end of the boost) is handed to the core alone, whose slow mode at tt is about 0.4 ms, and the joined loop still rings when the replica leaves. We tried two other splits that keep VREF_RDY on the 15th edge, each with `signoff sim signoff/culvet.toml wakeup --corner tt --samples 10` on the cells of commit 4bfaa2f:
+
+| Kick, boost, tail periods | Nominal margin | Worst sample margin | Samples that miss |
+|---|---|---|---|
+| 3, 8, 1 (today) | 100 us | -13 us | 1 |
+| 3, 7, 2 | 100 us | -195 us | 8 |
+| 2, 9, 1 | 68 us | -25 us | 3 |
+
+A shorter boost leaves the joined loop mid-swing, and a shorter kick joins a replica that has not settled, so the sequencer keeps 3, 8 and 1. A sixteenth period would fit the 500 us budget only with 12 us to spare at the worst clock phase. The row stays open until the core-to-replica offset is smaller, which needs more gate area in both or a tail that is not limited by the core's slow mode.
+
 ## VREF_RDY never rose at ff, 70 C, VDD 1.5 V (open)
 
 At the codes that draw most the loop carries about 270 nA, the mirror header drops 134 mV, and the headroom canary's three diodes need 1.35 V of the remaining 1.366 V, so loop_ok stays low. Canary diodes of W/L 3 (6/2) move the trip there to 1.39 V but also to 1.05 V at tt, where a 20 us dip to 0.9 V then leaves VREF_RDY high while VREF2 drops 1.5 %. Two diodes of 0.42/20 give 1.38 V and 1.0 V with the same result. The trip follows the loop current, so any diode sizing that frees 1.5 V at ff with 15/15 lowers it at tt as well. The canary is unchanged, and the project row rdy_at_low_vdd_hot stays open.
