@@ -9,6 +9,7 @@ all: rtl layout
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,445 @@
+"""Real-number model against the transistors: DC sweeps and a short wake-up, the fit, and the model in Icarus."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.common import culvet_bench as bench  # noqa: E402
+from measure import model_fit as fit  # noqa: E402
+from measure.settle import edges  # noqa: E402
+from measure.tc import box_tc_ppm  # noqa: E402
+
+PARAMS = "culvet_model_params.svh"
+MODEL = bench.ROOT / "model" / "culvet_model.sv"
+SEQUENCER = bench.ROOT / "rtl" / "culvet_seq.sv"
+COMMITTED_PARAMS = bench.ROOT / "model" / PARAMS
+
+# Fit and check points. The fit takes six temperatures and nine TRIM1 codes;
+# the check takes the other codes, which hold each corner's best code (3 to 9)
+# and its neighbours, on a grid whose inner points the fit never saw.
+FIT_TEMPERATURES = np.arange(0.0, 71.0, 14.0)
+CHECK_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
+FIT_CODES1 = (0, 2, 4, 6, 8, 10, 11, 13, 15)
+HELD_CODES1 = (1, 3, 5, 7, 9, 12, 14)
+FIT_CODES2 = (0, 4, 12, 15)
+HELD_CODES2 = (2, 10)
+MOST_CODES = (15, 15)
+
+# supply sweeps
+LINE_TOP = 1.95
+LINE_STEP = 0.05
+TRIP_BOTTOM = 1.0
+TRIP_STEP = 0.02
+LINE_BOTTOM = 1.5
+
+# core alone, small signal
+AC_SWEEP = "ac dec 10 1 1e6"
+
+# wake-up transient
+CLK_PERIOD = 30.517578e-6
+PD_FALL = 20e-6
+EDGE = 20e-9
+RUN_PERIODS = 15.5
+
+SWEEP_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS]
+WAVES = ["v(vref1)", "v(vref2)", "v(pd)", "v(ben)", "v(loop_ok)", "v(t1_3)"]
+TIMEOUT_PERIODS = 20
+
+
+def sweep_name(array, code):
+    return f"model_trim{array}_{code:02d}.txt"
+
+
+def ordered(codes):
+    """Codes in the search order, so that each sweep starts near the last one's code."""
+    return [code for code in bench.SEARCH_ORDER if code in codes]
+
+
+def temperature_sweep(grid, rising):
+    low, high, step = grid[0], grid[-1], grid[1] - grid[0]
+    return f"dc temp {low:g} {high:g} {step:g}" if rising else f"dc temp {high:g} {low:g} {-step:g}"
+
+
+def dc_control(corner):
+    """Temperature sweeps over both arrays, then supply sweeps and the core's AC response."""
+    columns = " ".join(SWEEP_COLUMNS)
+    lines = [f"save {' '.join(dict.fromkeys(SWEEP_COLUMNS + ['v(loop_ok)']))}"]
+
+    # temperature sweeps, alternating direction
+    rising = True
+    for array, fitted, held in ((1, FIT_CODES1, HELD_CODES1), (2, FIT_CODES2, HELD_CODES2)):
+        for code in ordered(fitted + held):
+            grid = FIT_TEMPERATURES if code in fitted else CHECK_TEMPERATURES
+            lines += ["", *bench.set_trim(array, code, corner.vccd), temperature_sweep(grid, rising),
+                      f"wrdata {sweep_name(array, code)} {columns}"]
+            rising = not rising
+        lines += ["", *bench.set_trim(array, fit.DEFAULT_CODE, corner.vccd)]
+
+    # Supply sweeps at the corner temperature. The single point moves the
+    # solution to that temperature first, as the room point of the searches does.
+    lines += [f"dc temp {corner.temp:g} {corner.temp:g} 1"]
+    if corner.vdd < LINE_TOP - 1e-6:
+        lines += [f"dc vdd {corner.vdd:g} {LINE_TOP:g} {LINE_STEP:g}", f"wrdata model_line.txt {columns}"]
+    for codes in ((fit.DEFAULT_CODE, fit.DEFAULT_CODE), MOST_CODES):
+        lines += [*bench.set_trim(1, codes[0], corner.vccd), *bench.set_trim(2, codes[1], corner.vccd),
+                  f"dc vdd {corner.vdd:g} {TRIP_BOTTOM:g} {-TRIP_STEP:g}",
+                  f"wrdata model_trip_{codes[0]:02d}_{codes[1]:02d}.txt {columns} v(loop_ok)"]
+    lines += [*bench.set_trim(1, fit.DEFAULT_CODE, corner.vccd), *bench.set_trim(2, fit.DEFAULT_CODE, corner.vccd)]
+
+    # AC current into each output in turn, core alone
+    lines += ["op", AC_SWEEP, "let response = mag(v(vref1))", "wrdata model_ac1.txt response",
+              "alter @iac1[acmag]=0", "alter @iac2[acmag]=1",
+              AC_SWEEP, "let response = mag(v(vref2))", "wrdata model_ac2.txt response"]
+    return "\n".join(lines)
+
+
+def dc_body(corner):
+    # AC probes, zero at DC
+    probes = "iac1 0 vref1 dc 0 ac 1\niac2 0 vref2 dc 0 ac 0"
+    return bench.dc_circuit(corner.vdd, corner.vccd) + "\n" + probes
+
+
+def read_sweep(corner, name, sweep, codes, expected):
+    """A DC table, checked for its sweep points, its codes and the live operating point."""
+    path = corner.folder / name
+    values = bench.table(path, [sweep, *SWEEP_COLUMNS] + (["v(loop_ok)"] if "trip" in name else []))
+    order = np.argsort(values[sweep], kind="stable")
+    values = {key: column[order] for key, column in values.items()}
+    if len(values[sweep]) != len(expected) or not np.allclose(values[sweep], np.sort(expected)):
+        raise bench.BenchError(f"{path}: the sweep is not {np.sort(expected)}")
+    found = (bench.trim_code(values, 1, corner.vccd), bench.trim_code(values, 2, corner.vccd))
+    if found != tuple(codes):
+        raise bench.BenchError(f"{path}: codes {found} are not {codes[0]} and {codes[1]}")
+    return values
+
+
+def supply_grid(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return start + step * np.arange(count)
+
+
+def measure_dc(corner):
+    bench.run(corner, "model_dc", bench.deck("Culvet model sweeps", corner, dc_body(corner), dc_control(corner)))
+
+    # temperature points: temp, vdd, trim1, trim2, vref1, vref2, fitted
+    points = []
+    for array, fitted, held in ((1, FIT_CODES1, HELD_CODES1), (2, FIT_CODES2, HELD_CODES2)):
+        for code in fitted + held:
+            grid = FIT_TEMPERATURES if code in fitted else CHECK_TEMPERATURES
+            codes = (code, fit.DEFAULT_CODE) if array == 1 else (fit.DEFAULT_CODE, code)
+            values = read_sweep(corner, sweep_name(array, code), "temp-sweep", codes, grid)
+            bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.SWEEP_LEAST_CURRENT,
+                                sweep_name(array, code))
+            for index, temp in enumerate(values["temp-sweep"]):
+                points.append((temp, corner.vdd, *codes, values["v(vref1)"][index], values["v(vref2)"][index],
+                               code in fitted))
+
+    # line points at codes 8/8: the upward sweep and the top of the trip sweep
+    default = (fit.DEFAULT_CODE, fit.DEFAULT_CODE)
+    trip_grid = supply_grid(corner.vdd, TRIP_BOTTOM, -TRIP_STEP)
+    trips = {codes: read_sweep(corner, f"model_trip_{codes[0]:02d}_{codes[1]:02d}.txt", "v-sweep", codes, trip_grid)
+             for codes in (default, MOST_CODES)}
+    line = {"vdd": [], "vref1": [], "vref2": []}
+    if corner.vdd < LINE_TOP - 1e-6:
+        values = read_sweep(corner, "model_line.txt", "v-sweep", default, supply_grid(corner.vdd, LINE_TOP, LINE_STEP))
+        for key, column in (("vdd", "v-sweep"), ("vref1", "v(vref1)"), ("vref2", "v(vref2)")):
+            line[key] += list(values[column][1:])
+    upper = trips[default]["v-sweep"] >= LINE_BOTTOM - 1e-6
+    for key, column in (("vdd", "v-sweep"), ("vref1", "v(vref1)"), ("vref2", "v(vref2)")):
+        line[key] += list(trips[default][column][upper])
+    bench.check_running(-trips[default][bench.SUPPLY_CURRENT][upper], trips[default]["v(vref1)"][upper],
+                        bench.POINT_LEAST_CURRENT, "model_trip_08_08.txt")
+    if len(line["vdd"]) < 3 or np.ptp(line["vdd"]) < 0.4:
+        raise bench.BenchError(f"the line points cover {np.ptp(line['vdd']):.2f} V, not 1.5 to 1.95 V")
+    for vdd, vref1, vref2 in zip(line["vdd"], line["vref1"], line["vref2"]):
+        points.append((corner.temp, vdd, *default, vref1, vref2, True))
+
+    # headroom canary trip, a falling loop_ok on the falling supply
+    trip = {}
+    for codes, values in trips.items():
+        descending = np.argsort(-values["v-sweep"])
+        try:
+            trip[codes] = fit.falling_trip(values["v-sweep"][descending], values["v(loop_ok)"][descending],
+                                           0.5 * corner.vccd)
+        except ValueError as error:
+            raise bench.BenchError(f"headroom trip at codes {codes}: {error}") from None
+
+    # core alone, small signal
+    poles = []
+    for output in (1, 2):
+        path = corner.folder / f"model_ac{output}.txt"
+        response = bench.table(path, ["frequency", "response"])
+        try:
+            poles.append(fit.pole_time_constant(response["frequency"], response["response"]))
+        except ValueError as error:
+            raise bench.BenchError(f"{path}: {error}") from None
+
+    return np.array(points, dtype=float), trip, poles
+
+
+def transient(corner):
+    """Wake-up at codes 8/8 with the sequencer in d_cosim, to the end of the boost."""
+    vvp = bench.ROOT / "build" / "rtl" / "culvet_seq.vvp"
+    if not vvp.is_file():
+        raise bench.BenchError(f"{vvp}: no such file (make rtl)")
+    high = corner.vccd
+    lines = [
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"vccd vccd 0 {high:g}",
+        f"vpd pd_drive 0 pwl(0 {high:g} {PD_FALL:g} {high:g} {PD_FALL + EDGE:g} 0)",
+        "rpd pd_drive pd 1k",
+        f"vclk clk_drive 0 pulse(0 {high:g} 10u {EDGE:g} {EDGE:g} {CLK_PERIOD / 2 - EDGE:g} {CLK_PERIOD:g})",
+        "rclk clk_drive clk 1k",
+    ]
+    for array in (1, 2):
+        lines += [bench.held_input(f"trim{array}_{bit}", level * high)
+                  for bit, level in enumerate(bench.code_bits(fit.DEFAULT_CODE))]
+    lines += [bench.include("macro.inc"), bench.include("sequencer.inc")]
+    stop = PD_FALL + RUN_PERIODS * CLK_PERIOD
+    control = "\n".join([f"save {' '.join(WAVES)}", f"tran 0.5u {stop:g}", f"wrdata model_tran.txt {' '.join(WAVES)}"])
+    bench.run(corner, "model_tran", bench.deck("Culvet model wake-up", corner, "\n".join(lines), control))
+    return bench.table(corner.folder / "model_tran.txt", ["time", *WAVES])
+
+
+def time_constants(waves, finals, vccd):
+    """Kick release time and the kick and boost time constants of each output, in seconds."""
+    t = waves["time"]
+    low, high = 0.3 * vccd, 0.7 * vccd
+    try:
+        falls = [time for time, direction in edges(t, waves["v(pd)"], t[0], low, high) if direction < 0]
+        if not falls:
+            raise bench.BenchError("PD never falls")
+        pd_fall = falls[0]
+        if np.interp(pd_fall / 2, t, waves["v(t1_3)"]) < high:
+            raise bench.BenchError("T1Q_3 is low while PD is high, so the sequencer is not running")
+        release = [time for time, direction in edges(t, waves["v(loop_ok)"], pd_fall, low, high) if direction > 0]
+        boost = edges(t, waves["v(ben)"], pd_fall, low, high)
+        if not release:
+            raise bench.BenchError("loop_ok never rises after PD falls")
+        if len(boost) != 2 or boost[0][1] != 1:
+            raise bench.BenchError(f"boost_en has {len(boost)} edges after PD falls, not a rise and a fall")
+        values = {"KICK_TIME": release[0] - pd_fall}
+        for output, final in zip((1, 2), finals):
+            wave = waves[f"v(vref{output})"]
+            values[f"TAU_KICK{output}"] = fit.rise_time_constant(t, wave, pd_fall, final)
+            values[f"TAU_BOOST{output}"] = fit.error_area_time_constant(t, wave, boost[0][0], boost[1][0], final)
+    except ValueError as error:
+        raise bench.BenchError(f"model_tran.txt: {error}") from None
+    for name, value in values.items():
+        if not value > 0:
+            raise bench.BenchError(f"model_tran.txt: {name} is {value:g} s")
+    return values
+
+
+# Model run in Icarus
+
+TESTBENCH = """`timescale 1ns / 1ps
+
+module model_check;
+    real vdd = {vdd:.6f};
+    real temp = 27.0;
+    logic pd = 1'b0;
+    logic clk = 1'b0;
+    logic [3:0] trim1 = 4'd8;
+    logic [3:0] trim2 = 4'd8;
+    real vref1, vref2;
+    logic vref_rdy;
+
+    culvet_model #(.CORNER("{corner}")) dut (.*);
+
+    always #{half_period:.3f} clk = ~clk;
+
+    task automatic point(input int index, input real at_temp, input real at_vdd, input int code1, input int code2);
+        int waited;
+        trim1 = code1[3:0];
+        trim2 = code2[3:0];
+        waited = 0;
+        while ((dut.trim1_q !== trim1 || dut.trim2_q !== trim2) && waited < {timeout}) begin
+            @(posedge clk);
+            waited++;
+        end
+        temp = at_temp;
+        vdd = at_vdd;
+        #1;
+        if (dut.trim1_q !== trim1 || dut.trim2_q !== trim2)
+            $display("stuck %0d", index);
+        else
+            $display("point %0d %.9e %.9e", index, dut.vref1_final, dut.vref2_final);
+    endtask
+
+    initial begin
+        $display("corner {corner} %.9e", dut.V1_GAP0);
+        #10 pd = 1'b1;
+        #1000 pd = 1'b0;
+{points}
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_model(corner, points):
+    """VREF1 and VREF2 final values of the model at each (temp, vdd, trim1, trim2) point."""
+    lines = [f"        point({index}, {temp:.6f}, {vdd:.6f}, {int(code1)}, {int(code2)});"
+             for index, (temp, vdd, code1, code2) in enumerate(points)]
+    source = corner.folder / "model_check.sv"
+    source.write_text(TESTBENCH.format(vdd=corner.vdd, corner=os.environ["SIGNOFF_CORNER"],
+                                       half_period=CLK_PERIOD * 1e9 / 2, timeout=TIMEOUT_PERIODS,
+                                       points="\n".join(lines)))
+    compiled = corner.folder / "model_check.vvp"
+    commands = [
+        ["iverilog", "-g2012", "-I", str(corner.folder), "-I", str(MODEL.parent), "-s", "model_check",
+         "-o", str(compiled), str(MODEL), str(SEQUENCER), str(source)],
+        ["vvp", "-n", str(compiled)],
+    ]
+    for command, log in zip(commands, ("model_compile.log", "model_run.log")):
+        with (corner.folder / log).open("w") as output:
+            done = subprocess.run(command, cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
+        if done.returncode:
+            raise bench.BenchError(f"{corner.folder / log}: {command[0]} exited with {done.returncode}")
+
+    printed = (corner.folder / "model_run.log").read_text(errors="replace").splitlines()
+    values, gap = {}, None
+    for line in printed:
+        words = line.split()
+        if words[:1] == ["point"] and len(words) == 4:
+            values[int(words[1])] = (float(words[2]), float(words[3]))
+        elif words[:1] == ["corner"] and len(words) == 3:
+            gap = float(words[2])
+        elif words[:1] == ["stuck"] or "error" in line.lower():
+            raise bench.BenchError(f"model_run.log: {line.strip()}")
+    if sorted(values) != list(range(len(points))):
+        raise bench.BenchError(f"model_run.log: {len(values)} of {len(points)} points printed")
+    return np.array([values[index] for index in range(len(points))]), gap
+
+
+# Fit
+
+def fit_parameters(corner):
+    """Transistor runs and the fit; returns the parameters, the points and the fitted VREF1 on them."""
+    points, trip, poles = measure_dc(corner)
+    temp, vdd, code1, code2, vref1, vref2, fitted = points.T
+    fitted = fitted.astype(bool)
+
+    try:
+        terms1 = fit.vref1_terms(temp, vdd, code1, code2)
+        first = fit.least_squares(terms1[fitted], vref1[fitted], fit.VREF1_NAMES)
+        terms2 = fit.vref2_terms(temp, vdd, code2, vref1)
+        second = fit.least_squares(terms2[fitted], vref2[fitted], fit.VREF2_NAMES)
+    except ValueError as error:
+        raise bench.BenchError(f"fit: {error}") from None
+
+    # final values at the corner, 8/8, for the wake-up
+    default = (fit.DEFAULT_CODE, fit.DEFAULT_CODE)
+    at_corner = [fit.evaluate(fit.vref1_terms(corner.temp, corner.vdd, *default), first, fit.VREF1_NAMES)[0]]
+    at_corner.append(fit.evaluate(fit.vref2_terms(corner.temp, corner.vdd, default[1], at_corner[0]),
+                                  second, fit.VREF2_NAMES)[0])
+    waves = transient(corner)
+    dynamics = time_constants(waves, at_corner, corner.vccd)
+
+    # The canary trip follows the loop current, which VREF2 tracks, so the
+    # model moves it along VREF2 at the reference supply.
+    reference = []
+    for codes in (default, MOST_CODES):
+        level1 = fit.evaluate(fit.vref1_terms(corner.temp, fit.VDD_REFERENCE, *codes), first, fit.VREF1_NAMES)[0]
+        reference.append(fit.evaluate(fit.vref2_terms(corner.temp, fit.VDD_REFERENCE, codes[1], level1),
+                                      second, fit.VREF2_NAMES)[0])
+    if not reference[1] > reference[0]:
+        raise bench.BenchError("VREF2 at codes 15/15 is not above VREF2 at 8/8")
+
+    parameters = dict(first) | dict(second) | dynamics | {
+        "TAU_CORE1": poles[0],
+        "TAU_CORE2": poles[1],
+        "TRIP_VDD": trip[default],
+        "TRIP_VREF2": reference[0],
+        "TRIP_SLOPE": (trip[MOST_CODES] - trip[default]) / (reference[1] - reference[0]),
+    }
+    return parameters, points
+
+
+def write_params(folder, corner_name, parameters):
+    """The model's include file: this corner's block fitted here, the others as committed.
+
+    A corner that the committed file lacks gets a copy of this corner's block,
+    marked as such, so that the model compiles.
+    """
+    if corner_name not in fit.CORNERS:
+        raise bench.BenchError(f"corner {corner_name!r} has no block in the model")
+    try:
+        committed = fit.read_params(COMMITTED_PARAMS) if COMMITTED_PARAMS.is_file() else {}
+    except ValueError as error:
+        raise bench.BenchError(str(error)) from None
+
+    blocks, notes = {}, {}
+    for name in fit.CORNERS:
+        if name == corner_name:
+            blocks[name], notes[name] = parameters, "fitted in this run"
+        elif set(committed.get(name, {})) == set(parameters):
+            blocks[name], notes[name] = committed[name], f"from model/{PARAMS}"
+        else:
+            blocks[name], notes[name] = parameters, f"copy of the {corner_name} block, none committed"
+    path = Path(folder) / PARAMS
+    path.write_text(fit.params_text(blocks, f"benches/model.py at {corner_name}", notes))
+    return path
+
+
+def fit_corner(folder):
+    """Fit the model at the corner of the SIGNOFF_* environment; returns the include file written into folder."""
+    corner = bench.Corner.from_environment()
+    corner.folder = Path(folder)
+    parameters, _ = fit_parameters(corner)
+    return str(write_params(folder, os.environ["SIGNOFF_CORNER"], parameters))
+
+
+def measure(corner):
+    name = os.environ.get("SIGNOFF_CORNER", "")
+    parameters, points = fit_parameters(corner)
+    write_params(corner.folder, name, parameters)
+
+    temp, vdd, code1, code2, vref1, vref2, fitted = points.T
+    held = ~fitted.astype(bool)
+    if held.sum() < 20:
+        raise bench.BenchError(f"only {held.sum()} check points")
+    modelled, gap = run_model(corner, points[:, :4])
+    if gap is None or not np.isclose(gap, parameters["V1_GAP0"], rtol=1e-8, atol=0):
+        raise bench.BenchError(f"the model ran with V1_GAP0 = {gap}, not the fitted {parameters['V1_GAP0']:.9e}")
+
+    try:
+        error1, worst = fit.worst_difference(modelled[held, 0], vref1[held])
+        error2, _ = fit.worst_difference(modelled[held, 1], vref2[held])
+        residual, _ = fit.worst_difference(modelled[~held, 0], vref1[~held])
+        tc = {code: box_tc_ppm(CHECK_TEMPERATURES, fit.evaluate(
+            fit.vref1_terms(CHECK_TEMPERATURES, corner.vdd, code, fit.DEFAULT_CODE), parameters, fit.VREF1_NAMES))
+            for code in bench.CODES}
+    except ValueError as error:
+        raise bench.BenchError(str(error)) from None
+    where = points[held][worst]
+    best = min(tc, key=tc.get)
+
+    return {
+        "vref1_error_mv": error1 * 1e3,
+        "vref1_error_temp": where[0],
+        "vref1_error_trim1": where[2],
+        "vref1_error_trim2": where[3],
+        "vref1_fit_residual_mv": residual * 1e3,
+        "vref2_error_mv": error2 * 1e3,
+        "check_points": int(held.sum()),
+        "model_best_trim1": best,
+        "kick_us": parameters["KICK_TIME"] * 1e6,
+        "tau_kick1_us": parameters["TAU_KICK1"] * 1e6,
+        "tau_kick2_us": parameters["TAU_KICK2"] * 1e6,
+        "tau_boost1_us": parameters["TAU_BOOST1"] * 1e6,
+        "tau_boost2_us": parameters["TAU_BOOST2"] * 1e6,
+        "tau_core1_us": parameters["TAU_CORE1"] * 1e6,
+        "tau_core2_us": parameters["TAU_CORE2"] * 1e6,
+        "trip_v": parameters["TRIP_VDD"],
+    }
+
+
+if __name__ == "__main__":
+    bench.main(measure)

@@ -1,0 +1,261 @@
+"""Coefficients of the real-number model from transistor sweeps, and the model's time constants."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN_PER_CHARGE = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+ROOM = 27.0
+VDD_REFERENCE = 1.8
+
+# Nominal weights of cells/culvet_core.spice, in unit devices. The model uses
+# these and never a value per code, so a segment drawn with the wrong weight
+# shows up as a model error.
+M4_UNITS = 16
+TRIM1_SEGMENTS = (2, 4, 8, 16)
+M1_UNITS = 32
+M3_UNITS = 8
+TRIM2_SEGMENTS = (1, 2, 4, 8)
+DEFAULT_CODE = 8
+
+VREF1_NAMES = ("V1_GAP0", "V1_GAP1", "V1_GAP2", "V1_GAP3", "V1_M0", "V1_M1", "V1_M2",
+               "V1_Q0", "V1_Q1", "V1_N", "V1_LINE")
+VREF2_NAMES = ("V2_0", "V2_1", "V2_2", "V2_IA", "V2_N0", "V2_N1", "V2_LINE")
+
+
+def _codes(code):
+    code = np.asarray(code)
+    if np.any(code != np.round(code)) or np.any((code < 0) | (code > 15)):
+        raise ValueError(f"trim code outside 0 to 15 in {code!r}")
+    return code.astype(int)
+
+
+def _weight(code, fixed, segments):
+    code = _codes(code)
+    return fixed + sum(units * ((code >> bit) & 1) for bit, units in enumerate(segments))
+
+
+def k4(code):
+    """Width of the selected M4 group over M4 alone, for a TRIM1 code."""
+    return _weight(code, M4_UNITS, TRIM1_SEGMENTS) / M4_UNITS
+
+
+def mirror_ratio(code):
+    """N, the VREF2 branch current over IA, for a TRIM2 code."""
+    return _weight(code, M3_UNITS, TRIM2_SEGMENTS) / M1_UNITS
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_PER_CHARGE * (np.asarray(temp_c, dtype=float) + ZERO_CELSIUS)
+
+
+def _columns(*arrays):
+    arrays = [np.asarray(array, dtype=float) for array in arrays]
+    shape = np.broadcast_shapes(*(array.shape for array in arrays))
+    return [np.broadcast_to(array, shape).ravel() for array in arrays]
+
+
+def vref1_terms(temp, vdd, trim1, trim2):
+    """Design matrix of VREF1, one column for each of VREF1_NAMES."""
+    temp, vdd, trim1, trim2 = _columns(temp, vdd, trim1, trim2)
+    t = temp - ROOM
+    vt = thermal_voltage(temp)
+    ratio = np.log(k4(trim1))
+    ones = np.ones_like(t)
+    return np.column_stack([
+        ones, t, t ** 2, t ** 3,
+        vt * ratio, vt * ratio * t, vt * ratio * t ** 2,
+        vt * ratio ** 2, vt * ratio ** 2 * t,
+        np.log(mirror_ratio(trim2) / mirror_ratio(DEFAULT_CODE)),
+        vdd - VDD_REFERENCE,
+    ])
+
+
+def vref2_terms(temp, vdd, trim2, vref1):
+    """Design matrix of VREF2, one column for each of VREF2_NAMES."""
+    temp, vdd, trim2, vref1 = _columns(temp, vdd, trim2, vref1)
+    t = temp - ROOM
+    vt = thermal_voltage(temp)
+    ratio = np.log(mirror_ratio(trim2))
+    return np.column_stack([np.ones_like(t), t, t ** 2, vref1, vt * ratio, vt * ratio * t, vdd - VDD_REFERENCE])
+
+
+def least_squares(terms, values, names):
+    """Coefficients by name; fails on too few or degenerate points."""
+    terms = np.asarray(terms, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if terms.ndim != 2 or terms.shape[1] != len(names) or values.shape != (terms.shape[0],):
+        raise ValueError(f"{terms.shape} terms do not match {values.shape} values and {len(names)} names")
+    if not (np.isfinite(terms).all() and np.isfinite(values).all()):
+        raise ValueError("non-finite value among the fit points")
+
+    # Columns are scaled to unit size first, since t**3 and the line term
+    # differ by seven decades.
+    scale = np.abs(terms).max(axis=0)
+    if np.any(scale == 0) or np.linalg.matrix_rank(terms / scale) < len(names):
+        raise ValueError(f"{terms.shape[0]} fit points do not determine the {len(names)} coefficients")
+    solution, *_ = np.linalg.lstsq(terms / scale, values, rcond=None)
+    return dict(zip(names, solution / scale))
+
+
+def evaluate(terms, coefficients, names):
+    return np.asarray(terms, dtype=float) @ np.array([coefficients[name] for name in names])
+
+
+def worst_difference(model, measured):
+    """Largest absolute difference and its index."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size == 0:
+        raise ValueError(f"{model.shape} model values against {measured.shape} measured")
+    if not (np.isfinite(model).all() and np.isfinite(measured).all()):
+        raise ValueError("non-finite value in the comparison")
+    difference = np.abs(model - measured)
+    index = int(np.argmax(difference))
+    return float(difference[index]), index
+
+
+# Time constants
+
+def _record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise ValueError("t and v must be 1-D arrays of equal length with at least 3 samples")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not increasing")
+    return t, v
+
+
+def rise_time_constant(t, v, start, final):
+    """Time from start until v first reaches 1 - 1/e of final, the time constant of a first-order rise from 0."""
+    t, v = _record(t, v)
+    if not final > 0:
+        raise ValueError(f"final value {final:g} is not positive")
+    level = (1 - math.exp(-1)) * final
+    after = np.flatnonzero((t >= start) & (v >= level))
+    if not t[0] <= start < t[-1] or len(after) == 0:
+        raise ValueError(f"v never reaches {level:g} after {start:g} s")
+    k = after[0]
+    if k == 0 or t[k - 1] < start:
+        return float(t[k] - start)
+    crossing = t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+    return float(crossing - start)
+
+
+def error_area_time_constant(t, v, start, stop, final):
+    """Area of |v - final| from start to stop over the error at start.
+
+    For a first-order approach this is the time constant, as long as the
+    window is several time constants long. It takes overshoot and a slow tail
+    into account, where a single crossing time would not.
+    """
+    t, v = _record(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.r_[start, t[inside], stop]
+    errors = np.abs(np.interp(times, t, v) - final)
+    if not errors[0] > 0:
+        raise ValueError("no error at the start of the window")
+    area = np.sum(0.5 * (errors[1:] + errors[:-1]) * np.diff(times))
+    return float(area / errors[0])
+
+
+def pole_time_constant(frequency, magnitude):
+    """1 / (2 pi f) at the first frequency where magnitude falls to 1/sqrt(2) of its first value."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 3:
+        raise ValueError("frequency and magnitude must be 1-D arrays of equal length with at least 3 points")
+    if not (np.isfinite(frequency).all() and np.isfinite(magnitude).all()):
+        raise ValueError("non-finite point in the response")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and increasing")
+    if not magnitude[0] > 0:
+        raise ValueError("response is zero at the lowest frequency")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude <= level)
+    if len(below) == 0:
+        raise ValueError(f"response does not fall by 3 dB up to {frequency[-1]:g} Hz")
+    k = below[0]
+    if magnitude[1] < 0.99 * magnitude[0]:
+        raise ValueError("response already falls between the first two frequencies, so the sweep starts too high")
+
+    # interpolate on log scales
+    x = np.log(frequency[k - 1:k + 1])
+    y = np.log(magnitude[k - 1:k + 1])
+    corner = math.exp(x[0] + (math.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+    return 1 / (2 * math.pi * corner)
+
+
+def falling_trip(vdd, level, threshold):
+    """Supply at which level first falls below threshold on a falling supply sweep."""
+    vdd = np.asarray(vdd, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if vdd.ndim != 1 or vdd.shape != level.shape or len(vdd) < 2:
+        raise ValueError("vdd and level must be 1-D arrays of equal length with at least 2 points")
+    if not (np.isfinite(vdd).all() and np.isfinite(level).all()):
+        raise ValueError("non-finite point in the sweep")
+    if np.any(np.diff(vdd) >= 0):
+        raise ValueError("the supply sweep does not fall")
+    if level[0] < threshold:
+        raise ValueError(f"level is already below {threshold:g} at {vdd[0]:g} V")
+    low = np.flatnonzero(level < threshold)
+    if len(low) == 0:
+        raise ValueError(f"level stays above {threshold:g} down to {vdd[-1]:g} V")
+    k = low[0]
+    return float(vdd[k - 1] + (threshold - level[k - 1]) * (vdd[k] - vdd[k - 1]) / (level[k] - level[k - 1]))
+
+
+# Parameter file of the model
+
+PARAMETER_LINE = re.compile(r"^\s*localparam\s+real\s+([A-Z][A-Z0-9_]*)\s*=\s*(\S+?)\s*;\s*(//.*)?$")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def params_text(blocks, command, notes=None):
+    """The include file of the model, one block of localparams for each corner, with a note line each."""
+    notes = notes or {}
+    lines = [f"// Generated by {command}; do not edit.", ""]
+    for corner, values in blocks.items():
+        if corner not in CORNERS:
+            raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+        lines.append(f"// {corner}" + (f", {notes[corner]}" if corner in notes else ""))
+        for name, value in values.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{corner} {name} is {value}")
+            lines.append(f"localparam real {corner.upper()}_{name} = {value:.10g};")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def read_params(path):
+    """Values of a parameter file by corner and name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    blocks = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("//"):
+            continue
+        match = PARAMETER_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}:{number}: not a real localparam")
+        full, text = match.group(1), match.group(2)
+        corner = next((corner for corner in CORNERS if full.startswith(corner.upper() + "_")), None)
+        if corner is None:
+            raise ValueError(f"{path}:{number}: {full} names no corner")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {text} is not a number") from None
+        blocks.setdefault(corner, {})[full[len(corner) + 1:]] = value
+    if not blocks:
+        raise ValueError(f"{path}: no parameters")
+    return blocks
