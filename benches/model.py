@@ -28,14 +28,12 @@ FIT_CODES1 = (0, 2, 4, 6, 8, 10, 11, 13, 15)
 HELD_CODES1 = (1, 3, 5, 7, 9, 12, 14)
 FIT_CODES2 = (0, 4, 12, 15)
 HELD_CODES2 = (2, 10)
-MOST_CODES = (15, 15)
 
-# supply sweeps
-LINE_TOP = 1.95
-LINE_STEP = 0.05
-TRIP_BOTTOM = 1.0
-TRIP_STEP = 0.02
+# supply points
 LINE_BOTTOM = 1.5
+LINE_TOP = 1.95
+TRIP_BOTTOM = 1.0
+TRIP_STEPS = 6
 
 # core alone, small signal
 AC_SWEEP = "ac dec 10 1 1e6"
@@ -55,6 +53,10 @@ def sweep_name(array, code):
     return f"model_trim{array}_{code:02d}.txt"
 
 
+def trip_name(step):
+    return f"model_trip_{step}.txt"
+
+
 def ordered(codes):
     """Codes in the search order, so that each sweep starts near the last one's code."""
     return [code for code in bench.SEARCH_ORDER if code in codes]
@@ -68,7 +70,7 @@ def temperature_sweep(grid, rising):
 def dc_control(corner):
     """Temperature sweeps over both arrays, then supply sweeps and the core's AC response."""
     columns = " ".join(SWEEP_COLUMNS)
-    lines = [f"save {' '.join(dict.fromkeys(SWEEP_COLUMNS + ['v(loop_ok)']))}"]
+    lines = [f"save {' '.join(dict.fromkeys(SWEEP_COLUMNS + ['v(loop_ok)', 'v(vdd)']))}"]
 
     # temperature sweeps, alternating direction
     rising = True
@@ -80,16 +82,19 @@ def dc_control(corner):
             rising = not rising
         lines += ["", *bench.set_trim(array, fit.DEFAULT_CODE, corner.vccd)]
 
-    # Supply sweeps at the corner temperature. The single point moves the
-    # solution to that temperature first, as the room point of the searches does.
-    lines += [f"dc temp {corner.temp:g} {corner.temp:g} 1"]
-    if corner.vdd < LINE_TOP - 1e-6:
-        lines += [f"dc vdd {corner.vdd:g} {LINE_TOP:g} {LINE_STEP:g}", f"wrdata model_line.txt {columns}"]
-    for codes in ((fit.DEFAULT_CODE, fit.DEFAULT_CODE), MOST_CODES):
-        lines += [*bench.set_trim(1, codes[0], corner.vccd), *bench.set_trim(2, codes[1], corner.vccd),
-                  f"dc vdd {corner.vdd:g} {TRIP_BOTTOM:g} {-TRIP_STEP:g}",
-                  f"wrdata model_trip_{codes[0]:02d}_{codes[1]:02d}.txt {columns} v(loop_ok)"]
-    lines += [*bench.set_trim(1, fit.DEFAULT_CODE, corner.vccd), *bench.set_trim(2, fit.DEFAULT_CODE, corner.vccd)]
+    # Supply points at the corner temperature, codes 8/8. Supply steps cost
+    # about ten times as much as temperature steps, so the line takes the two
+    # ends of the range and the canary trip is bisected with single points.
+    lines += ["setplot const", f"let triplow = {TRIP_BOTTOM:g}", f"let triphigh = {bench.SEARCH_VDD:g}", "let tripmid = 0",
+              f"dc temp {corner.temp:g} {corner.temp:g} 1", f"wrdata model_corner.txt {columns} v(loop_ok)",
+              f"dc vdd {LINE_BOTTOM:g} {LINE_TOP:g} {LINE_TOP - LINE_BOTTOM:g}", f"wrdata model_line.txt {columns}"]
+    for step in range(TRIP_STEPS):
+        lines += ["let const.tripmid = (const.triplow + const.triphigh) / 2",
+                  "alter vdd dc=$&const.tripmid", "op",
+                  f"wrdata {trip_name(step)} v(vdd) v(loop_ok) {columns}",
+                  f"if v(loop_ok) > {0.5 * corner.vccd:g}", "  let const.triphigh = const.tripmid",
+                  "else", "  let const.triplow = const.tripmid", "end"]
+    lines += [f"alter vdd dc={bench.SEARCH_VDD:g}", ""]
 
     # AC current into each output in turn, core alone
     lines += ["op", AC_SWEEP, "let response = mag(v(vref1))", "wrdata model_ac1.txt response",
@@ -101,13 +106,13 @@ def dc_control(corner):
 def dc_body(corner):
     # AC probes, zero at DC
     probes = "iac1 0 vref1 dc 0 ac 1\niac2 0 vref2 dc 0 ac 0"
-    return bench.dc_circuit(corner.vdd, corner.vccd) + "\n" + probes
+    return bench.dc_circuit(bench.SEARCH_VDD, corner.vccd) + "\n" + probes
 
 
 def read_sweep(corner, name, sweep, codes, expected):
     """A DC table, checked for its sweep points, its codes and the live operating point."""
     path = corner.folder / name
-    values = bench.table(path, [sweep, *SWEEP_COLUMNS] + (["v(loop_ok)"] if "trip" in name else []))
+    values = bench.table(path, [sweep, *SWEEP_COLUMNS] + (["v(loop_ok)"] if name == "model_corner.txt" else []))
     order = np.argsort(values[sweep], kind="stable")
     values = {key: column[order] for key, column in values.items()}
     if len(values[sweep]) != len(expected) or not np.allclose(values[sweep], np.sort(expected)):
@@ -136,38 +141,33 @@ def measure_dc(corner):
             bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.SWEEP_LEAST_CURRENT,
                                 sweep_name(array, code))
             for index, temp in enumerate(values["temp-sweep"]):
-                points.append((temp, corner.vdd, *codes, values["v(vref1)"][index], values["v(vref2)"][index],
+                points.append((temp, bench.SEARCH_VDD, *codes, values["v(vref1)"][index], values["v(vref2)"][index],
                                code in fitted))
 
-    # line points at codes 8/8: the upward sweep and the top of the trip sweep
+    # line points at codes 8/8 and the corner temperature
     default = (fit.DEFAULT_CODE, fit.DEFAULT_CODE)
-    trip_grid = supply_grid(corner.vdd, TRIP_BOTTOM, -TRIP_STEP)
-    trips = {codes: read_sweep(corner, f"model_trip_{codes[0]:02d}_{codes[1]:02d}.txt", "v-sweep", codes, trip_grid)
-             for codes in (default, MOST_CODES)}
-    line = {"vdd": [], "vref1": [], "vref2": []}
-    if corner.vdd < LINE_TOP - 1e-6:
-        values = read_sweep(corner, "model_line.txt", "v-sweep", default, supply_grid(corner.vdd, LINE_TOP, LINE_STEP))
-        for key, column in (("vdd", "v-sweep"), ("vref1", "v(vref1)"), ("vref2", "v(vref2)")):
-            line[key] += list(values[column][1:])
-    upper = trips[default]["v-sweep"] >= LINE_BOTTOM - 1e-6
-    for key, column in (("vdd", "v-sweep"), ("vref1", "v(vref1)"), ("vref2", "v(vref2)")):
-        line[key] += list(trips[default][column][upper])
-    bench.check_running(-trips[default][bench.SUPPLY_CURRENT][upper], trips[default]["v(vref1)"][upper],
-                        bench.POINT_LEAST_CURRENT, "model_trip_08_08.txt")
-    if len(line["vdd"]) < 3 or np.ptp(line["vdd"]) < 0.4:
-        raise bench.BenchError(f"the line points cover {np.ptp(line['vdd']):.2f} V, not 1.5 to 1.95 V")
-    for vdd, vref1, vref2 in zip(line["vdd"], line["vref1"], line["vref2"]):
+    here = read_sweep(corner, "model_corner.txt", "temp-sweep", default, [corner.temp])
+    ends = read_sweep(corner, "model_line.txt", "v-sweep", default, [LINE_BOTTOM, LINE_TOP])
+    line = [(bench.SEARCH_VDD, here["v(vref1)"][0], here["v(vref2)"][0])]
+    line += [(ends["v-sweep"][index], ends["v(vref1)"][index], ends["v(vref2)"][index]) for index in range(2)]
+    for name, values in (("model_corner.txt", here), ("model_line.txt", ends)):
+        bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.SWEEP_LEAST_CURRENT, name)
+    for vdd, vref1, vref2 in line:
         points.append((corner.temp, vdd, *default, vref1, vref2, True))
 
-    # headroom canary trip, a falling loop_ok on the falling supply
-    trip = {}
-    for codes, values in trips.items():
-        descending = np.argsort(-values["v-sweep"])
-        try:
-            trip[codes] = fit.falling_trip(values["v-sweep"][descending], values["v(loop_ok)"][descending],
-                                           0.5 * corner.vccd)
-        except ValueError as error:
-            raise bench.BenchError(f"headroom trip at codes {codes}: {error}") from None
+    # headroom canary trip, from the bisection points and the corner point
+    supplies, levels = [bench.SEARCH_VDD], [here["v(loop_ok)"][0]]
+    for step in range(TRIP_STEPS):
+        path = corner.folder / trip_name(step)
+        values = bench.table(path, ["v(vdd)", "v(loop_ok)", *SWEEP_COLUMNS])
+        if (bench.trim_code(values, 1, corner.vccd), bench.trim_code(values, 2, corner.vccd)) != default:
+            raise bench.BenchError(f"{path}: codes are not 8/8")
+        supplies.append(values["v(vdd)"][0])
+        levels.append(values["v(loop_ok)"][0])
+    try:
+        trip = fit.bracketed_trip(supplies, levels, 0.5 * corner.vccd)
+    except ValueError as error:
+        raise bench.BenchError(f"headroom trip: {error}") from None
 
     # core alone, small signal
     poles = []
@@ -179,7 +179,12 @@ def measure_dc(corner):
         except ValueError as error:
             raise bench.BenchError(f"{path}: {error}") from None
 
-    return np.array(points, dtype=float), trip, poles
+    # final values for the wake-up, at the corner supply
+    finals = [(vref1, vref2) for vdd, vref1, vref2 in line if abs(vdd - corner.vdd) < 1e-6]
+    if not finals:
+        raise bench.BenchError(f"no DC point at the corner supply {corner.vdd:g} V")
+    finals = finals[0]
+    return np.array(points, dtype=float), trip, poles, finals
 
 
 def transient(corner):
@@ -321,8 +326,8 @@ def run_model(corner, points):
 # Fit
 
 def fit_parameters(corner):
-    """Transistor runs and the fit; returns the parameters, the points and the fitted VREF1 on them."""
-    points, trip, poles = measure_dc(corner)
+    """Transistor runs and the fit; returns the parameters, the points and the resolution of the trip."""
+    points, trip, poles, finals = measure_dc(corner)
     temp, vdd, code1, code2, vref1, vref2, fitted = points.T
     fitted = fitted.astype(bool)
 
@@ -334,32 +339,15 @@ def fit_parameters(corner):
     except ValueError as error:
         raise bench.BenchError(f"fit: {error}") from None
 
-    # final values at the corner, 8/8, for the wake-up
-    default = (fit.DEFAULT_CODE, fit.DEFAULT_CODE)
-    at_corner = [fit.evaluate(fit.vref1_terms(corner.temp, corner.vdd, *default), first, fit.VREF1_NAMES)[0]]
-    at_corner.append(fit.evaluate(fit.vref2_terms(corner.temp, corner.vdd, default[1], at_corner[0]),
-                                  second, fit.VREF2_NAMES)[0])
     waves = transient(corner)
-    dynamics = time_constants(waves, at_corner, corner.vccd)
-
-    # The canary trip follows the loop current, which VREF2 tracks, so the
-    # model moves it along VREF2 at the reference supply.
-    reference = []
-    for codes in (default, MOST_CODES):
-        level1 = fit.evaluate(fit.vref1_terms(corner.temp, fit.VDD_REFERENCE, *codes), first, fit.VREF1_NAMES)[0]
-        reference.append(fit.evaluate(fit.vref2_terms(corner.temp, fit.VDD_REFERENCE, codes[1], level1),
-                                      second, fit.VREF2_NAMES)[0])
-    if not reference[1] > reference[0]:
-        raise bench.BenchError("VREF2 at codes 15/15 is not above VREF2 at 8/8")
+    dynamics = time_constants(waves, finals, corner.vccd)
 
     parameters = dict(first) | dict(second) | dynamics | {
         "TAU_CORE1": poles[0],
         "TAU_CORE2": poles[1],
-        "TRIP_VDD": trip[default],
-        "TRIP_VREF2": reference[0],
-        "TRIP_SLOPE": (trip[MOST_CODES] - trip[default]) / (reference[1] - reference[0]),
+        "TRIP_VDD": trip[0],
     }
-    return parameters, points
+    return parameters, points, trip[1]
 
 
 def write_params(folder, corner_name, parameters):
@@ -392,13 +380,13 @@ def fit_corner(folder):
     """Fit the model at the corner of the SIGNOFF_* environment; returns the include file written into folder."""
     corner = bench.Corner.from_environment()
     corner.folder = Path(folder)
-    parameters, _ = fit_parameters(corner)
+    parameters, _, _ = fit_parameters(corner)
     return str(write_params(folder, os.environ["SIGNOFF_CORNER"], parameters))
 
 
 def measure(corner):
     name = os.environ.get("SIGNOFF_CORNER", "")
-    parameters, points = fit_parameters(corner)
+    parameters, points, resolution = fit_parameters(corner)
     write_params(corner.folder, name, parameters)
 
     temp, vdd, code1, code2, vref1, vref2, fitted = points.T
@@ -414,7 +402,7 @@ def measure(corner):
         error2, _ = fit.worst_difference(modelled[held, 1], vref2[held])
         residual, _ = fit.worst_difference(modelled[~held, 0], vref1[~held])
         tc = {code: box_tc_ppm(CHECK_TEMPERATURES, fit.evaluate(
-            fit.vref1_terms(CHECK_TEMPERATURES, corner.vdd, code, fit.DEFAULT_CODE), parameters, fit.VREF1_NAMES))
+            fit.vref1_terms(CHECK_TEMPERATURES, bench.SEARCH_VDD, code, fit.DEFAULT_CODE), parameters, fit.VREF1_NAMES))
             for code in bench.CODES}
     except ValueError as error:
         raise bench.BenchError(str(error)) from None
@@ -438,6 +426,7 @@ def measure(corner):
         "tau_core1_us": parameters["TAU_CORE1"] * 1e6,
         "tau_core2_us": parameters["TAU_CORE2"] * 1e6,
         "trip_v": parameters["TRIP_VDD"],
+        "trip_resolution_mv": resolution * 1e3,
     }
 
 

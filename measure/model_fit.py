@@ -194,23 +194,23 @@ def pole_time_constant(frequency, magnitude):
     return 1 / (2 * math.pi * corner)
 
 
-def falling_trip(vdd, level, threshold):
-    """Supply at which level first falls below threshold on a falling supply sweep."""
+def bracketed_trip(vdd, level, threshold):
+    """Supply trip from single points: the middle and half the width of the gap between low and high points."""
     vdd = np.asarray(vdd, dtype=float)
     level = np.asarray(level, dtype=float)
     if vdd.ndim != 1 or vdd.shape != level.shape or len(vdd) < 2:
         raise ValueError("vdd and level must be 1-D arrays of equal length with at least 2 points")
     if not (np.isfinite(vdd).all() and np.isfinite(level).all()):
-        raise ValueError("non-finite point in the sweep")
-    if np.any(np.diff(vdd) >= 0):
-        raise ValueError("the supply sweep does not fall")
-    if level[0] < threshold:
-        raise ValueError(f"level is already below {threshold:g} at {vdd[0]:g} V")
-    low = np.flatnonzero(level < threshold)
+        raise ValueError("non-finite point")
+    high = vdd[level >= threshold]
+    low = vdd[level < threshold]
+    if len(high) == 0:
+        raise ValueError(f"level is below {threshold:g} at every supply, up to {vdd.max():g} V")
     if len(low) == 0:
-        raise ValueError(f"level stays above {threshold:g} down to {vdd[-1]:g} V")
-    k = low[0]
-    return float(vdd[k - 1] + (threshold - level[k - 1]) * (vdd[k] - vdd[k - 1]) / (level[k] - level[k - 1]))
+        raise ValueError(f"level stays above {threshold:g} down to {vdd.min():g} V")
+    if low.max() >= high.min():
+        raise ValueError(f"level is low at {low.max():g} V but high at {high.min():g} V")
+    return float((low.max() + high.min()) / 2), float((high.min() - low.max()) / 2)
 
 
 # Parameter file of the model

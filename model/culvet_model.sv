@@ -75,8 +75,6 @@ module culvet_model #(parameter string CORNER = "tt") (
 
     // headroom canary
     localparam real TRIP_VDD   = pick(TT_TRIP_VDD, SS_COLD_TRIP_VDD, FF_HOT_TRIP_VDD);
-    localparam real TRIP_VREF2 = pick(TT_TRIP_VREF2, SS_COLD_TRIP_VREF2, FF_HOT_TRIP_VREF2);
-    localparam real TRIP_SLOPE = pick(TT_TRIP_SLOPE, SS_COLD_TRIP_SLOPE, FF_HOT_TRIP_SLOPE);
 
     localparam real BOLTZMANN_PER_CHARGE = 8.617333262e-5;
     localparam real ROOM = 27.0;
@@ -112,7 +110,7 @@ module culvet_model #(parameter string CORNER = "tt") (
 
     // DC values for the registered codes
     real t, vt, ln_k4, ln_n;
-    real vref1_final, vref2_final, vref2_reference, headroom_trip;
+    real vref1_final, vref2_final;
 
     always @* begin
         t = temp - ROOM;
@@ -129,19 +127,16 @@ module culvet_model #(parameter string CORNER = "tt") (
         vref2_final = V2_0 + V2_1 * t + V2_2 * t * t + V2_IA * vref1_final
                     + vt * ln_n * (V2_N0 + V2_N1 * t)
                     + V2_LINE * (vdd - VDD_REFERENCE);
-
-        // The canary trip moves with the loop current, which VREF2 tracks.
-        vref2_reference = vref2_final - (V2_LINE + V2_IA * V1_LINE) * (vdd - VDD_REFERENCE);
-        headroom_trip = TRIP_VDD + TRIP_SLOPE * (vref2_reference - TRIP_VREF2);
     end
 
     // loop_ok
     // The kick releases loop_ok KICK_TIME after PD falls or the supply comes
-    // back above the canary's trip.
+    // back above the canary's trip. The trip is the one at codes 8/8, so the
+    // model misses the higher trip of the codes that draw most.
     logic supply_ok, kick_done;
     real  kick_elapsed;
 
-    assign supply_ok = (vdd >= headroom_trip);
+    assign supply_ok = (vdd >= TRIP_VDD);
     assign loop_ok = !pd && supply_ok && kick_done;
 
     // output settling

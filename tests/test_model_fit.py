@@ -168,22 +168,22 @@ def test_pole_fails_on_a_flat_or_late_starting_response():
         fit.pole_time_constant(frequency[::-1], magnitude)
 
 
-def test_trip_on_a_falling_supply():
-    vdd = np.round(np.arange(1.8, 0.99, -0.02), 6)
-    level = np.where(vdd > 1.16, 1.8, 0.0)
-    trip = fit.falling_trip(vdd, level, 0.9)
-    assert 1.14 < trip < 1.18
-    assert trip == pytest.approx(1.17, abs=1e-9)
+def test_trip_between_the_low_and_high_points_in_any_order():
+    vdd = [1.8, 1.4, 1.2, 1.1, 1.15, 1.175]
+    level = [1.8 if value > 1.16 else 0.0 for value in vdd]
+    assert fit.bracketed_trip(vdd, level, 0.9) == (pytest.approx(1.1625), pytest.approx(0.0125))
+    assert fit.bracketed_trip(vdd[::-1], level[::-1], 0.9) == (pytest.approx(1.1625), pytest.approx(0.0125))
 
 
-def test_trip_fails_on_a_rising_sweep_or_without_a_fall():
-    vdd = np.arange(1.0, 1.81, 0.02)
-    with pytest.raises(ValueError, match="does not fall"):
-        fit.falling_trip(vdd, np.where(vdd > 1.16, 1.8, 0.0), 0.9)
+def test_trip_fails_without_both_levels_or_out_of_order():
     with pytest.raises(ValueError, match="stays above"):
-        fit.falling_trip(vdd[::-1], np.full_like(vdd, 1.8), 0.9)
-    with pytest.raises(ValueError, match="already below"):
-        fit.falling_trip(vdd[::-1], np.zeros_like(vdd), 0.9)
+        fit.bracketed_trip([1.8, 1.4], [1.8, 1.8], 0.9)
+    with pytest.raises(ValueError, match="below 0.9 at every"):
+        fit.bracketed_trip([1.8, 1.4], [0.0, 0.0], 0.9)
+    with pytest.raises(ValueError, match="low at 1.4"):
+        fit.bracketed_trip([1.8, 1.4, 1.2], [1.8, 0.0, 1.8], 0.9)
+    with pytest.raises(ValueError, match="non-finite"):
+        fit.bracketed_trip([1.8, np.nan], [1.8, 0.0], 0.9)
 
 
 # Parameter file
