@@ -25,8 +25,10 @@ model-params: $(MODEL_CORNERS:%=model-fit-%)
 
 $(MODEL_CORNERS:%=model-fit-%): model-fit-%: rtl layout
 	rm -rf $(MODEL_BUILD)/fit/$*
+	@mkdir -p $(MODEL_BUILD)
 	signoff sim signoff/culvet.toml model --corner $* --samples 0 -j 1 --out $(MODEL_BUILD)/fit/$* \
-	    | tee $(MODEL_BUILD)/fit.$*.log
+	    > $(MODEL_BUILD)/fit.$*.log 2>&1 || { cat $(MODEL_BUILD)/fit.$*.log; exit 1; }
+	@cat $(MODEL_BUILD)/fit.$*.log
 	@test -s $(MODEL_BUILD)/fit/$*/spec/model/$*/culvet_model_params.svh
 
 # Records on the committed parameters

@@ -138,3 +138,17 @@ The binding rows and what limits each. Figures from `signoff run signoff/culvet.
 | Supply current at 15/15 | 25 nA | 19.7 nA, tt | 21 % | TRIM1 code 15 raises VREF1 and IA with it, and the canary and the VREF2 branch copy IA; less than 30 % because the trim range reaches far above the best codes |
 | Wake-up | 500 us | 448 us at tt and ff_hot, open at ss_cold | 10 % | VREF_RDY is fixed at the 15th CLK edge, so the margin is that of the clock count; at ss_cold the VB settling after the kick |
 | Power-down current | 2 nA | 0.22 nA, ff_hot | 89 % | the replica header's off-state leakage |
+
+## Real-number model
+
+### The model's codes stayed unknown
+
+The first model testbench declared PD as 1 from time zero. The sequencer's flip-flops have no initial value and reset on a PD edge, so the registered codes and VREF_RDY stayed unknown and the bench found no point with its codes loaded. Every model testbench now raises PD at 10 ns, and doc/model.md asks the same of any other testbench.
+
+### The model bench took 6 minutes at tt
+
+The first model bench swept the canary trip with a DC supply sweep in 20 mV steps at codes 8/8 and 15/15. In ngspice's HSPICE-compatible mode, which the sign-off runs use, each supply step took about 3 s at tt against about 0.3 s for a temperature step, and the two sweeps took 4 of the 6 minutes. The trip is now bisected with six operating points at codes 8/8, and the line terms take the two ends of the supply range.
+
+### Temperature sweeps at 1.5 V were 20 to 50 times slower at ss_cold
+
+At ss_cold the temperature sweeps of the extracted macro at the corner supply of 1.5 V took 25 to 50 s each, against about 1.2 s at 1.8 V, and one fell back to a transient operating point. The model bench now sweeps temperature at 1.8 V, as the TC searches do, and takes the supply dependence from the line points.
