@@ -212,7 +212,13 @@ def transient(corner):
 
 
 def time_constants(waves, finals, vccd):
-    """Kick release time and the kick and boost time constants of each output, in seconds."""
+    """Kick release time, and for each output the kick and boost time constants and levels.
+
+    A level is the output at the end of its phase over its final value. At
+    ss_cold the boost ends with both outputs a few percent below final, because
+    VB of core and replica is still settling, and the levels carry that into
+    the model.
+    """
     t = waves["time"]
     low, high = 0.3 * vccd, 0.7 * vccd
     try:
@@ -231,13 +237,15 @@ def time_constants(waves, finals, vccd):
         values = {"KICK_TIME": release[0] - pd_fall}
         for output, final in zip((1, 2), finals):
             wave = waves[f"v(vref{output})"]
-            values[f"TAU_KICK{output}"] = fit.rise_time_constant(t, wave, pd_fall, final)
-            values[f"TAU_BOOST{output}"] = fit.error_area_time_constant(t, wave, boost[0][0], boost[1][0], final)
+            values[f"TAU_KICK{output}"] = fit.approach_time_constant(t, wave, pd_fall, boost[0][0])
+            values[f"TAU_BOOST{output}"] = fit.approach_time_constant(t, wave, boost[0][0], boost[1][0])
+            levels = np.interp([boost[0][0], boost[1][0]], t, wave) / final
+            values[f"KICK_LEVEL{output}"], values[f"BOOST_LEVEL{output}"] = levels
     except ValueError as error:
         raise bench.BenchError(f"model_tran.txt: {error}") from None
     for name, value in values.items():
         if not value > 0:
-            raise bench.BenchError(f"model_tran.txt: {name} is {value:g} s")
+            raise bench.BenchError(f"model_tran.txt: {name} is {value:g}")
     return values
 
 
@@ -425,6 +433,10 @@ def measure(corner):
         "tau_boost2_us": parameters["TAU_BOOST2"] * 1e6,
         "tau_core1_us": parameters["TAU_CORE1"] * 1e6,
         "tau_core2_us": parameters["TAU_CORE2"] * 1e6,
+        "kick_level1_pct": parameters["KICK_LEVEL1"] * 100,
+        "kick_level2_pct": parameters["KICK_LEVEL2"] * 100,
+        "boost_level1_pct": parameters["BOOST_LEVEL1"] * 100,
+        "boost_level2_pct": parameters["BOOST_LEVEL2"] * 100,
         "trip_v": parameters["TRIP_VDD"],
         "trip_resolution_mv": resolution * 1e3,
     }

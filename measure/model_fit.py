@@ -132,39 +132,26 @@ def _record(t, v):
     return t, v
 
 
-def rise_time_constant(t, v, start, final):
-    """Time from start until v first reaches 1 - 1/e of final, the time constant of a first-order rise from 0."""
-    t, v = _record(t, v)
-    if not final > 0:
-        raise ValueError(f"final value {final:g} is not positive")
-    level = (1 - math.exp(-1)) * final
-    after = np.flatnonzero((t >= start) & (v >= level))
-    if not t[0] <= start < t[-1] or len(after) == 0:
-        raise ValueError(f"v never reaches {level:g} after {start:g} s")
-    k = after[0]
-    if k == 0 or t[k - 1] < start:
-        return float(t[k] - start)
-    crossing = t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
-    return float(crossing - start)
+def approach_time_constant(t, v, start, stop):
+    """Time from start until v first covers 1 - 1/e of its way from v(start) to v(stop).
 
-
-def error_area_time_constant(t, v, start, stop, final):
-    """Area of |v - final| from start to stop over the error at start.
-
-    For a first-order approach this is the time constant, as long as the
-    window is several time constants long. It takes overshoot and a slow tail
-    into account, where a single crossing time would not.
+    The time constant of a first-order move between the two levels. A wave that
+    passes the end level and comes back counts at its first passage.
     """
     t, v = _record(t, v)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"window {start:g} to {stop:g} s is outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.r_[start, t[inside], stop]
-    errors = np.abs(np.interp(times, t, v) - final)
-    if not errors[0] > 0:
-        raise ValueError("no error at the start of the window")
-    area = np.sum(0.5 * (errors[1:] + errors[:-1]) * np.diff(times))
-    return float(area / errors[0])
+    first, last = np.interp([start, stop], t, v)
+    if first == last:
+        raise ValueError(f"v does not move between {start:g} and {stop:g} s")
+    level = last + (first - last) * math.exp(-1)
+    inside = (t > start) & (t <= stop)
+    times = np.r_[start, t[inside]]
+    values = np.r_[first, v[inside]]
+    beyond = (values - level) * np.sign(last - first) >= 0
+    k = int(np.flatnonzero(beyond)[0])
+    crossing = times[k - 1] + (level - values[k - 1]) * (times[k] - times[k - 1]) / (values[k] - values[k - 1])
+    return float(crossing - start)
 
 
 def pole_time_constant(frequency, magnitude):

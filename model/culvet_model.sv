@@ -73,6 +73,12 @@ module culvet_model #(parameter string CORNER = "tt") (
     localparam real TAU_CORE1  = pick(TT_TAU_CORE1, SS_COLD_TAU_CORE1, FF_HOT_TAU_CORE1);
     localparam real TAU_CORE2  = pick(TT_TAU_CORE2, SS_COLD_TAU_CORE2, FF_HOT_TAU_CORE2);
 
+    // levels at the end of the kick and of the boost, over the final value
+    localparam real KICK_LEVEL1  = pick(TT_KICK_LEVEL1, SS_COLD_KICK_LEVEL1, FF_HOT_KICK_LEVEL1);
+    localparam real KICK_LEVEL2  = pick(TT_KICK_LEVEL2, SS_COLD_KICK_LEVEL2, FF_HOT_KICK_LEVEL2);
+    localparam real BOOST_LEVEL1 = pick(TT_BOOST_LEVEL1, SS_COLD_BOOST_LEVEL1, FF_HOT_BOOST_LEVEL1);
+    localparam real BOOST_LEVEL2 = pick(TT_BOOST_LEVEL2, SS_COLD_BOOST_LEVEL2, FF_HOT_BOOST_LEVEL2);
+
     // headroom canary
     localparam real TRIP_VDD   = pick(TT_TRIP_VDD, SS_COLD_TRIP_VDD, FF_HOT_TRIP_VDD);
 
@@ -174,9 +180,19 @@ module culvet_model #(parameter string CORNER = "tt") (
                 kick_done = (kick_elapsed >= KICK_TIME);
             end
 
-            if (boost_en) boosted = 1'b1;
-            vref1 = vref1 + (vref1_final - vref1) * settle(boost_en ? TAU_BOOST1 : boosted ? TAU_CORE1 : TAU_KICK1);
-            vref2 = vref2 + (vref2_final - vref2) * settle(boost_en ? TAU_BOOST2 : boosted ? TAU_CORE2 : TAU_KICK2);
+            // The kick overshoots and the boost ends short of final at the
+            // slow corner, so each phase heads for its own level.
+            if (boost_en) begin
+                boosted = 1'b1;
+                vref1 = vref1 + (BOOST_LEVEL1 * vref1_final - vref1) * settle(TAU_BOOST1);
+                vref2 = vref2 + (BOOST_LEVEL2 * vref2_final - vref2) * settle(TAU_BOOST2);
+            end else if (boosted) begin
+                vref1 = vref1 + (vref1_final - vref1) * settle(TAU_CORE1);
+                vref2 = vref2 + (vref2_final - vref2) * settle(TAU_CORE2);
+            end else begin
+                vref1 = vref1 + (KICK_LEVEL1 * vref1_final - vref1) * settle(TAU_KICK1);
+                vref2 = vref2 + (KICK_LEVEL2 * vref2_final - vref2) * settle(TAU_KICK2);
+            end
         end
     end
 

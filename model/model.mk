@@ -38,19 +38,19 @@ model-trim-table: $(MODEL_CORNERS:%=model-trim-table-%)
 
 $(MODEL_CORNERS:%=model-trim-table-%): model-trim-table-%:
 	@mkdir -p $(MODEL_BUILD)
-	iverilog -g2012 -I model -s trim_table_tb -P trim_table_tb.CORNER=\"$*\" -P trim_table_tb.VDD=1.8 \
+	iverilog -g2012 -I model -s trim_table_tb -DCULVET_CORNER='"$*"' -P trim_table_tb.VDD=1.8 \
 	    -o $(MODEL_BUILD)/trim_table_$*.vvp $(MODEL_SOURCES) model/trim_table_tb.sv
 	vvp -n $(MODEL_BUILD)/trim_table_$*.vvp > $(MODEL_BUILD)/trim_table_$*.txt
-	@tail -n 2 $(MODEL_BUILD)/trim_table_$*.txt
+	@grep -E "^(best|failures)" $(MODEL_BUILD)/trim_table_$*.txt
 	@grep -q '^failures 0$$' $(MODEL_BUILD)/trim_table_$*.txt
 
 model-wakeup: $(MODEL_CORNERS:%=model-wakeup-%)
 
 $(MODEL_CORNERS:%=model-wakeup-%): model-wakeup-%:
 	@mkdir -p $(MODEL_BUILD)
-	iverilog -g2012 -I model -s wakeup_tb -P wakeup_tb.CORNER=\"$*\" -P wakeup_tb.VDD=$(MODEL_VDD_$*) \
+	iverilog -g2012 -I model -s wakeup_tb -DCULVET_CORNER='"$*"' -P wakeup_tb.VDD=$(MODEL_VDD_$*) \
 	    -P wakeup_tb.TEMP=$(MODEL_TEMP_$*) -P wakeup_tb.SEED=$(MODEL_SEED) -P wakeup_tb.RUNS=$(MODEL_RUNS) \
 	    -o $(MODEL_BUILD)/wakeup_$*.vvp $(MODEL_SOURCES) model/wakeup_tb.sv
 	vvp -n $(MODEL_BUILD)/wakeup_$*.vvp > $(MODEL_BUILD)/wakeup_$*.txt
-	@tail -n 2 $(MODEL_BUILD)/wakeup_$*.txt
+	@grep -E "^(corner|rises)" $(MODEL_BUILD)/wakeup_$*.txt
 	@grep -Eq '^rises [1-9][0-9]* late 0 .* pd_faults 0$$' $(MODEL_BUILD)/wakeup_$*.txt

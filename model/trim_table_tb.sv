@@ -1,9 +1,13 @@
 `timescale 1ns / 1ps
 
+`ifndef CULVET_CORNER
+`define CULVET_CORNER "tt"
+`endif
+
 // Both outputs of the model for every pair of trim codes over 0 to 70 C
-module trim_table_tb;
-    parameter string CORNER = "tt";
-    parameter real VDD = 1.8;
+module trim_table_tb #(
+    parameter real VDD = 1.8
+);
 
     localparam real HALF_PERIOD = 15258.789;
     localparam int TEMPERATURES = 15;
@@ -18,7 +22,9 @@ module trim_table_tb;
     real vref1, vref2;
     logic vref_rdy;
 
-    culvet_model #(.CORNER(CORNER)) dut (.*);
+    // Icarus 13 does not pass a string parameter on into the model, so the corner
+    // comes in as a macro.
+    culvet_model #(.CORNER(`CULVET_CORNER)) dut (.*);
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -31,7 +37,7 @@ module trim_table_tb;
         failures = 0;
         #10 pd = 1'b1;
         #1000 pd = 1'b0;
-        $display("corner %s vdd %.3f", CORNER, VDD);
+        $display("corner %s vdd %.3f", `CULVET_CORNER, VDD);
         $display("trim1 trim2 vref1_27c_mv vref2_27c_mv vref1_tc_ppm vref2_tc_ppm");
         for (int code1 = 0; code1 < 16; code1++) begin
             best_tc2[code1] = 1e30;

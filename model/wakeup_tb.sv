@@ -1,13 +1,17 @@
 `timescale 1ns / 1ps
 
+`ifndef CULVET_CORNER
+`define CULVET_CORNER "tt"
+`endif
+
 // Wake-ups of the model from random PD and trim timings: every VREF_RDY rise
 // must find both outputs within 1 % of their final values.
-module wakeup_tb;
-    parameter string CORNER = "tt";
-    parameter real VDD = 1.8;
-    parameter real TEMP = 27.0;
-    parameter int SEED = 1;
-    parameter int RUNS = 300;
+module wakeup_tb #(
+    parameter real VDD = 1.8,
+    parameter real TEMP = 27.0,
+    parameter int SEED = 1,
+    parameter int RUNS = 300
+);
 
     localparam real HALF_PERIOD = 15258.789;
     localparam real TOLERANCE = 0.01;
@@ -21,7 +25,9 @@ module wakeup_tb;
     real vref1, vref2;
     logic vref_rdy;
 
-    culvet_model #(.CORNER(CORNER)) dut (.*);
+    // Icarus 13 does not pass a string parameter on into the model, so the corner
+    // comes in as a macro.
+    culvet_model #(.CORNER(`CULVET_CORNER)) dut (.*);
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -76,7 +82,7 @@ module wakeup_tb;
         end
         pd = 1'b1;
         #1000;
-        $display("corner %s vdd %.3f temp %.1f seed %0d runs %0d", CORNER, VDD, TEMP, SEED, RUNS);
+        $display("corner %s vdd %.3f temp %.1f seed %0d runs %0d", `CULVET_CORNER, VDD, TEMP, SEED, RUNS);
         $display("rises %0d late %0d worst_vref1_pct %.3f worst_vref2_pct %.3f pd_faults %0d",
                  rises, late, 100.0 * worst1, 100.0 * worst2, pd_faults);
         $finish;

@@ -118,36 +118,37 @@ def test_worst_difference_fails_on_mismatched_or_empty_input():
 
 # Time constants
 
-def test_rise_time_constant_of_a_first_order_rise():
+def test_approach_of_a_first_order_rise():
     t = np.linspace(0, 200 * US, 4001)
     start, tau, final = 20 * US, 13 * US, 0.28
     v = np.where(t < start, 0.0, final * (1 - np.exp(-(t - start) / tau)))
-    assert fit.rise_time_constant(t, v, start, final) == pytest.approx(tau, rel=1e-3)
-
-
-def test_rise_time_constant_fails_without_a_rise():
-    t = np.linspace(0, 100 * US, 101)
-    with pytest.raises(ValueError, match="never reaches"):
-        fit.rise_time_constant(t, np.full_like(t, 0.1), 10 * US, 0.28)
-    with pytest.raises(ValueError, match="not positive"):
-        fit.rise_time_constant(t, t, 10 * US, 0.0)
+    assert fit.approach_time_constant(t, v, start, 190 * US) == pytest.approx(tau, rel=1e-3)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_error_area_of_an_exponential_approach_from_either_side(sign):
+def test_approach_from_either_side(sign):
     t = np.linspace(0, 600 * US, 6001)
     start, tau, final = 100 * US, 40 * US, 0.57
     v = np.where(t < start, final + sign * 0.05, final + sign * 0.05 * np.exp(-(t - start) / tau))
-    assert fit.error_area_time_constant(t, v, start, 500 * US, final) == pytest.approx(tau, rel=2e-3)
+    assert fit.approach_time_constant(t, v, start, 500 * US) == pytest.approx(tau, rel=1e-3)
 
 
-def test_error_area_fails_outside_the_record_or_without_error():
+def test_approach_counts_the_first_passage_of_an_overshoot():
+    # a damped swing from 0.31 V through 0.27 V that ends at 0.26 V
+    t = np.linspace(0, 300 * US, 3001)
+    v = 0.26 + 0.05 * np.exp(-t / (20 * US)) * np.cos(2 * np.pi * t / (150 * US))
+    found = fit.approach_time_constant(t, v, 0.0, 300 * US)
+    level = v[-1] + (v[0] - v[-1]) * math.exp(-1)
+    assert np.interp(found, t, v) == pytest.approx(level, abs=1e-6)
+    assert found < 30 * US
+
+
+def test_approach_fails_outside_the_record_or_without_a_move():
     t = np.linspace(0, 100 * US, 101)
-    v = np.full_like(t, 0.28)
     with pytest.raises(ValueError, match="outside"):
-        fit.error_area_time_constant(t, v, 50 * US, 150 * US, 0.27)
-    with pytest.raises(ValueError, match="no error"):
-        fit.error_area_time_constant(t, v, 10 * US, 50 * US, 0.28)
+        fit.approach_time_constant(t, t, 50 * US, 150 * US)
+    with pytest.raises(ValueError, match="does not move"):
+        fit.approach_time_constant(t, np.full_like(t, 0.28), 10 * US, 50 * US)
 
 
 def test_pole_of_a_single_pole_response():
