@@ -19,8 +19,8 @@ MODEL = bench.ROOT / "model" / "culvet_model.sv"
 SEQUENCER = bench.ROOT / "rtl" / "culvet_seq.sv"
 COMMITTED_PARAMS = bench.ROOT / "model" / PARAMS
 
-# Fit and check points. The fit takes six temperatures and nine TRIM1 codes;
-# the check takes the other codes, which hold each corner's best code (3 to 9)
+# Fit and check points. The fit takes six temperatures and nine TRIM1 codes.
+# The check takes the other codes, which hold each corner's best code (3 to 9)
 # and its neighbours, on a grid whose inner points the fit never saw.
 FIT_TEMPERATURES = np.arange(0.0, 71.0, 14.0)
 CHECK_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
@@ -121,11 +121,6 @@ def read_sweep(corner, name, sweep, codes, expected):
     if found != tuple(codes):
         raise bench.BenchError(f"{path}: codes {found} are not {codes[0]} and {codes[1]}")
     return values
-
-
-def supply_grid(start, stop, step):
-    count = int(round((stop - start) / step)) + 1
-    return start + step * np.arange(count)
 
 
 def measure_dc(corner):
