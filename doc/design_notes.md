@@ -170,3 +170,17 @@ The bench first printed flow_setup_slack_ns and its siblings, and signoff found 
 ## Sequencer bench and reset test
 
 The reset test first reported VREF_RDY high just after PD in one random trial. The trial had deposited a one into the VREF_RDY flop while loop_ok was already low, and a Verilog flop clears on the rising edge of its clear, which had come before the deposit. A real flop with its clear asserted cannot hold a one. The reset test now deposits the random states with PD low and loop_ok high and drives the trial's inputs afterwards, so a clear that they assert reaches the flops as an edge.
+
+## Real-number model
+
+### The model's codes stayed unknown
+
+The first model testbench declared PD as 1 from time zero. The sequencer's flip-flops have no initial value and reset on a PD edge, so the registered codes and VREF_RDY stayed unknown and the bench found no point with its codes loaded. Every model testbench now raises PD at 10 ns, and doc/model.md asks the same of any other testbench.
+
+### The model bench took 6 minutes at tt
+
+The first model bench swept the canary trip with a DC supply sweep in 20 mV steps at codes 8/8 and 15/15. In ngspice's HSPICE-compatible mode, which the sign-off runs use, each supply step took about 3 s at tt against about 0.3 s for a temperature step, and the two sweeps took 4 of the 6 minutes. The trip is now bisected with six operating points at codes 8/8, and the line terms take the two ends of the supply range.
+
+### Temperature sweeps at 1.5 V were 20 to 50 times slower at ss_cold
+
+At ss_cold the temperature sweeps of the extracted macro at the corner supply of 1.5 V took 25 to 50 s each, against about 1.2 s at 1.8 V, and one fell back to a transient operating point. The model bench now sweeps temperature at 1.8 V, as the TC searches do, and takes the supply dependence from the line points.
