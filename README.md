@@ -42,11 +42,11 @@ Figures come from `signoff run signoff/culvet.toml` on commit 5864359, with gmin
 | VREF1 PSRR at 1 kHz, stretch | at least 40 dB | 43.6 dB | tt |
 | Drawn core alone, VREF1 TC | at most 150 ppm/C | 71.0 ppm/C | ff_hot, `signoff run signoff/culvet_core.toml` (SIGNOFF PASS, 33,381 um2) |
 
-The wake-up misses at ss_cold: the kick leaves the loop's VB node about 0.3 V above its final value, and VB settles too slowly at the slow, cold corner, so VREF_RDY rises with VREF1 about 4 % low. The design notes in doc/ give the analysis and the attempts. Every open item is listed with its reason in `signoff/pending`, which CI prints. The real-number model, the logic bench and flow and the planted faults are not built yet.
+The wake-up misses at ss_cold: the kick leaves the loop's VB node about 0.3 V above its final value, and VB settles too slowly at the slow, cold corner, so VREF_RDY rises with VREF1 about 4 % low. The design notes in doc/ give the analysis and the attempts. Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, installed on the machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and Icarus 13 (both on the machine image), the sky130A PDK under `$PDK_ROOT`, Magic (which draws the core from the kit's device generators), Python 3 with numpy and pytest, and, for the datasheet figures only, matplotlib.
+The project needs `signoff`, the project's sign-off command, installed on the machine (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and Icarus 13 (both on the machine image), the sky130A PDK under `$PDK_ROOT`, Magic (which draws the core from the kit's device generators), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (the sequencer's flow), Python 3 with numpy and pytest, and, for the datasheet figures only, matplotlib.
 
 ## Commands
 
@@ -54,12 +54,18 @@ Each command installs what it needs on a fresh machine (`make` from Debian, the 
 
 ```
 bash scripts/culvet.sh signoff    # build the sequencer and the core's GDS, then run signoff on every configuration in signoff/
-bash scripts/culvet.sh test       # unit tests of the measurements, the benches' helpers and the sequencer
+bash scripts/culvet.sh test       # unit tests of the measurements, the benches' helpers, the model fit, the flow bench and the sequencer
 ```
 
-`make crossings` runs the shortest bench of each block (spread, gmin, startup, pd and idle) at the crossings of the specification's ranges, at the best codes of each crossing and at codes 0/0 and 15/15, outside CI and in about ten minutes. The crossings are corners of scripts/crossings.toml, which includes signoff/culvet.toml, and the results go to build/crossings/results.md. The last run is recorded in doc/crossings.md.
+The sign-off of signoff/culvet.toml runs every bench at the three corners, the model bench (transistor sweeps, the fit and the model in Icarus), the logic bench (the sequencer's self-checking testbench around the model and its reset test), the flow bench (the stock OpenROAD flow of the sequencer on sky130hd) and three of the planted faults; the fourth, in the layout, belongs to signoff/culvet_core.toml. Other targets run outside CI:
 
-`python3 scripts/figures.py` remakes the datasheet figures in doc/figures/ and the trim table of the datasheet from the schematic, in under a minute; it needs matplotlib (`python3 -m pip install matplotlib`).
+| Command | What it does |
+|---|---|
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (results in build/crossings/results.md, last run recorded in doc/crossings.md), about ten minutes |
+| `make flow` | the sequencer's flow alone into build/flow/, about 90 s |
+| `make -j3 model-params` | refits the model at every corner and rewrites model/culvet_model_params.svh |
+| `make model-records` | the 16 by 16 trim table over temperature and 300 random wake-ups at each corner, on the model (recorded in doc/model.md) |
+| `python3 scripts/figures.py` | the datasheet's electrical table, trim table and plots from the files of the last whole run in build/signoff/culvet; it needs matplotlib (`python3 -m pip install matplotlib`) |
 
 ## Contents
 
@@ -67,9 +73,11 @@ bash scripts/culvet.sh test       # unit tests of the measurements, the benches'
 |---|---|
 | cells/ | hand-written SPICE: culvet_core, culvet_startup, culvet_pd, culvet_boost, culvet_lvlshift, and culvet_analog that wires them |
 | rtl/culvet_seq.sv | wake-up sequencer and its d_cosim wrapper |
+| model/ | real-number model of the macro, its committed parameters, the records' testbenches |
+| flow/ | OpenROAD flow configuration, constraints and script for the sequencer |
 | layout/ | culvet_core.tcl, the Magic script that draws the core, its build rules and the plot script |
-| benches/ | ngspice decks and command benches, one for each bench of signoff/culvet.toml |
-| measure/ | numpy measurements: box-method TC, line sensitivity, settling, edges, trim choice |
-| tests/ | pytest cases; tests/cases/ holds the inputs written here |
+| benches/ | ngspice decks and command benches, one for each bench of signoff/culvet.toml, and the sequencer's testbenches in benches/logic/ |
+| measure/ | numpy measurements: box-method TC, line sensitivity, settling, edges, trim choice, the model fit |
+| tests/ | pytest cases; tests/cases/ holds the inputs written here, tests/faults/ the planted faults |
 | signoff/ | culvet.toml (the macro), culvet_core.toml (the drawn core alone), the copied limits and the pending list |
 | doc/ | datasheet, design review table, design notes, figures |
