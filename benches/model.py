@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches import wakeup  # noqa: E402
 from benches.common import culvet_bench as bench  # noqa: E402
 from measure import model_fit as fit  # noqa: E402
 from measure.settle import edges  # noqa: E402
@@ -39,9 +40,8 @@ TRIP_STEPS = 6
 AC_SWEEP = "ac dec 10 1 1e6"
 
 # wake-up transient
-CLK_PERIOD = 30.517578e-6
-PD_FALL = 20e-6
-EDGE = 20e-9
+CLK_PERIOD = wakeup.CLK_PERIOD
+PD_FALL = wakeup.PD_FALL
 RUN_PERIODS = 15.5
 
 SWEEP_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS]
@@ -184,22 +184,7 @@ def measure_dc(corner):
 
 def transient(corner):
     """Wake-up at codes 8/8 with the sequencer in d_cosim, to the end of the boost."""
-    vvp = bench.ROOT / "build" / "rtl" / "culvet_seq.vvp"
-    if not vvp.is_file():
-        raise bench.BenchError(f"{vvp}: no such file (make rtl)")
-    high = corner.vccd
-    lines = [
-        f"vdd vdd 0 {corner.vdd:g}",
-        f"vccd vccd 0 {high:g}",
-        f"vpd pd_drive 0 pwl(0 {high:g} {PD_FALL:g} {high:g} {PD_FALL + EDGE:g} 0)",
-        "rpd pd_drive pd 1k",
-        f"vclk clk_drive 0 pulse(0 {high:g} 10u {EDGE:g} {EDGE:g} {CLK_PERIOD / 2 - EDGE:g} {CLK_PERIOD:g})",
-        "rclk clk_drive clk 1k",
-    ]
-    for array in (1, 2):
-        lines += [bench.held_input(f"trim{array}_{bit}", level * high)
-                  for bit, level in enumerate(bench.code_bits(fit.DEFAULT_CODE))]
-    lines += [bench.include("macro.inc"), bench.include("sequencer.inc")]
+    lines = wakeup.sources_and_macro(corner, (fit.DEFAULT_CODE, fit.DEFAULT_CODE))
     stop = PD_FALL + RUN_PERIODS * CLK_PERIOD
     control = "\n".join([f"save {' '.join(WAVES)}", f"tran 0.5u {stop:g}", f"wrdata model_tran.txt {' '.join(WAVES)}"])
     bench.run(corner, "model_tran", bench.deck("Culvet model wake-up", corner, "\n".join(lines), control))

@@ -45,7 +45,8 @@ def read_point(corner, name, codes, replica):
     return values["v(vref1)"][0], values["v(vref2)"][0]
 
 
-def transient(corner, codes, longest=LONGEST_RUN):
+def sources_and_macro(corner, codes):
+    """Supplies, PD and CLK through 1 kOhm, the held trim pins, then the macro and the sequencer."""
     vvp = bench.ROOT / "build" / "rtl" / "culvet_seq.vvp"
     if not vvp.is_file():
         raise bench.BenchError(f"{vvp}: no such file (make rtl)")
@@ -66,7 +67,12 @@ def transient(corner, codes, longest=LONGEST_RUN):
 
     # The macro and its loads come first, as in the DC deck, so that both runs
     # draw the same mismatch for them.
-    lines += [bench.include("macro.inc"), bench.include("sequencer.inc")]
+    return lines + [bench.include("macro.inc"), bench.include("sequencer.inc")]
+
+
+def transient(corner, codes, longest=LONGEST_RUN):
+    lines = sources_and_macro(corner, codes)
+    high = corner.vccd
 
     # The run pauses when VREF_RDY rises, then goes on to 150 us after the rise
     # or to 1 ms, whichever is later. Without a rise it ends at 1.5 ms. A longer

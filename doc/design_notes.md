@@ -139,7 +139,7 @@ The first drawn core ran the VB trunk over the PMOS mirror's VDD n-well and besi
 
 ## Margins
 
-The binding rows and what limits each. Figures from `signoff run signoff/culvet.toml` on commit 5864359 (core extracted, other blocks schematic); the wake-up from `signoff sim` on commit 3196dfa.
+The binding rows and what limits each. Figures from `signoff run signoff/culvet.toml` on commit a8e9c4a (core extracted, other blocks schematic); the wake-up at tt and ff_hot from the same run's bench logs, because the row gives no figure while ss_cold fails.
 
 | Row | Limit | Worst figure | Margin | What limits it |
 |---|---|---|---|---|
