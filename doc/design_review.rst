@@ -45,17 +45,17 @@ Faults of the first review
      - The sequencer's only reset was PD: VDD late, a VDD dip with PD low, or VCCD ramping with PD low left VREF_RDY wrong.
      - high
      - loop_ok combines the kick's VREF1 sense with a headroom canary that trips when VDD falls below 1.0 to 1.25 V; either clears VREF_RDY asynchronously and restarts the sequence. The datasheet requires PD high while the supplies ramp.
-     - startup bench (VDD ramp and dip with PD low, all corners met), macro bench with the project row ``rdy_clear_on_vdd_dip`` (met at all corners), RTL unit test (loop_ok falling in every phase).
+     - startup bench (VDD ramp and dip with PD low, all corners met), macro bench with the project row ``rdy_clear_on_vdd_dip`` (met at tt and ff_hot; open at ss_cold with the extracted core, where the outputs move by 1.06 and 1.22 %), logic bench cases ``loop_lost_in_*`` and ``loop_lost_between_edges_in_*`` (loop_ok falling in every phase and between edges, around the model; met), RTL unit test.
    * - DR7
      - A clock stopped during wake-up holds the boost on at about 28 times the supply limit.
      - medium
      - No fix in hardware; the datasheet requires CLK from PD falling until VREF_RDY.
-     - RTL unit test stops the clock in each phase and checks that VREF_RDY stays low; idle bench stops the clock only after VREF_RDY.
+     - logic bench cases ``clock_stopped_in_*`` (the clock stopped in every phase, VREF_RDY stays low until it resumes; met) and the RTL unit test; idle bench stops the clock only after VREF_RDY.
    * - DR8
      - A trim change after VREF_RDY moves the outputs by up to 1.8 % under a high VREF_RDY, through intermediate codes.
      - medium
      - Both codes are registered and handed over on one clock edge; a change clears VREF_RDY and reruns kick, boost and tail.
-     - macro bench with the project row ``rdy_rerun_on_trim`` (met at all corners) and RTL unit test.
+     - macro bench with the project row ``rdy_rerun_on_trim`` (met at all corners), logic bench cases ``trim_after_ready``, ``trim_twice_between_edges`` and ``trim_twice_across_edge`` (met), and the RTL unit test.
 
 Cases of the second review
 ==========================
