@@ -118,6 +118,12 @@ With the phase split of 3 kick, 8 boost and 1 tail periods, one of the 10 fixed-
 
 A shorter boost leaves the joined loop mid-swing, and a shorter kick joins a replica that has not settled, so the sequencer keeps 3, 8 and 1. A sixteenth period would fit the 500 us budget only with 12 us to spare at the worst clock phase. The row stays open until the core-to-replica offset is smaller, which needs more gate area in both or a tail that is not limited by the core's slow mode.
 
+## The canary does not trip in a VDD dip at ss_cold (open)
+
+The macro bench dips VDD from 1.5 to 0.9 V for 20 us after the trim step, and at ss_cold VREF_RDY stays high while VREF1 and VREF2 move by 1.06 % and 1.22 %. Part of that is the wake-up after the trim step, which is still settling at ss_cold when the dip comes. A scratch deck on the macro's netlist of commit a396b7f (core extracted, codes 8/8, starting from the DC point, no sequencer) shows the rest: the outputs move by 1.00 % and 1.16 %, and the canary's Z node never rises during the dip. With VDD at 0.9 V the mirror gate G falls from 0.88 to 0.35 V and the M5 branch runs out of headroom, so IA collapses, and with it the pull-up of Z (XMCP, IA/8 from the same mirror). The canary's own pull-down (XMCM) keeps sinking for about 100 us, because its gate node H1 carries the gates of two 4/4 devices and discharges only through the canary's falling current. Z only rises after VDD returns, and then not above 0.2 V.
+
+We tried the canary diodes and XMCM at 1/1 instead of 4/4, which cuts the H1 capacitance by 16. H1 then falls faster, but the starved pull-up still leaves Z near ground during the dip, and the shorter diodes raise the trip (H3 rises from 1.16 to 1.29 V at ss_cold), which would make the open row at ff, 70 C, 1.5 V worse. Not adopted. A canary that trips here needs a pull-up of Z that does not come from the loop current, at a cost in supply current that has not been budgeted.
+
 ## VREF_RDY never rose at ff, 70 C, VDD 1.5 V (open)
 
 At the codes that draw most the loop carries about 270 nA, the mirror header drops 134 mV, and the headroom canary's three diodes need 1.35 V of the remaining 1.366 V, so loop_ok stays low. Canary diodes of W/L 3 (6/2) move the trip there to 1.39 V but also to 1.05 V at tt, where a 20 us dip to 0.9 V then leaves VREF_RDY high while VREF2 drops 1.5 %. Two diodes of 0.42/20 give 1.38 V and 1.0 V with the same result. The trip follows the loop current, so any diode sizing that frees 1.5 V at ff with 15/15 lowers it at tt as well. The canary is unchanged, and the project row rdy_at_low_vdd_hot stays open.
