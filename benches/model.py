@@ -62,11 +62,6 @@ def ordered(codes):
     return [code for code in bench.SEARCH_ORDER if code in codes]
 
 
-def temperature_sweep(grid, rising):
-    low, high, step = grid[0], grid[-1], grid[1] - grid[0]
-    return f"dc temp {low:g} {high:g} {step:g}" if rising else f"dc temp {high:g} {low:g} {-step:g}"
-
-
 def dc_control(corner):
     """Temperature sweeps over both arrays, then supply sweeps and the core's AC response."""
     columns = " ".join(SWEEP_COLUMNS)
@@ -77,7 +72,7 @@ def dc_control(corner):
     for array, fitted, held in ((1, FIT_CODES1, HELD_CODES1), (2, FIT_CODES2, HELD_CODES2)):
         for code in ordered(fitted + held):
             grid = FIT_TEMPERATURES if code in fitted else CHECK_TEMPERATURES
-            lines += ["", *bench.set_trim(array, code, corner.vccd), temperature_sweep(grid, rising),
+            lines += ["", *bench.set_trim(array, code, corner.vccd), bench.temperature_sweep(grid, rising),
                       f"wrdata {sweep_name(array, code)} {columns}"]
             rising = not rising
         lines += ["", *bench.set_trim(array, fit.DEFAULT_CODE, corner.vccd)]

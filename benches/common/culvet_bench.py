@@ -241,6 +241,12 @@ def sweep_file(array, code):
     return f"trim{array}_{code:02d}.txt"
 
 
+def temperature_sweep(grid, rising):
+    """A DC temperature sweep over an evenly spaced grid, upwards or downwards."""
+    low, high, step = grid[0], grid[-1], grid[1] - grid[0]
+    return f"dc temp {low:g} {high:g} {step:g}" if rising else f"dc temp {high:g} {low:g} {-step:g}"
+
+
 def search_control(vccd, arrays=(1, 2), keep=()):
     """Control lines of the trim search, one temperature sweep for each code.
 
@@ -252,7 +258,6 @@ def search_control(vccd, arrays=(1, 2), keep=()):
     """
     columns = " ".join(["v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
     lines = [f"save {' '.join(dict.fromkeys(columns.split() + list(keep)))}"]
-    step = TEMPERATURES[1] - TEMPERATURES[0]
 
     # Each sweep starts at the temperature where the last one ended. With the
     # extracted core at ss_cold, a jump from 70 back to 0 C left the first
@@ -262,10 +267,7 @@ def search_control(vccd, arrays=(1, 2), keep=()):
         lines += ["setplot const", f"let spread{array} = 1e30",
                   *(f"let pick{array}_{bit} = 0" for bit in range(4))]
         for code in SEARCH_ORDER:
-            if rising:
-                sweep = f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {step:g}"
-            else:
-                sweep = f"dc temp {TEMPERATURES[-1]:g} {TEMPERATURES[0]:g} {-step:g}"
+            sweep = temperature_sweep(TEMPERATURES, rising)
             rising = not rising
             lines += ["", *set_trim(array, code, vccd), sweep,
                       f"wrdata {sweep_file(array, code)} {columns}",
