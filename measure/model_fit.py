@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.settle import _after
+
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
 ZERO_CELSIUS = 273.15
 ROOM = 27.0
@@ -120,34 +122,22 @@ def worst_difference(model, measured):
 
 # Time constants
 
-def _record(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
-        raise ValueError("t and v must be 1-D arrays of equal length with at least 3 samples")
-    if not (np.isfinite(t).all() and np.isfinite(v).all()):
-        raise ValueError("non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time is not increasing")
-    return t, v
-
-
 def approach_time_constant(t, v, start, stop):
     """Time from start until v first covers 1 - 1/e of its way from v(start) to v(stop).
 
     The time constant of a first-order move between the two levels. A wave that
     passes the end level and comes back counts at its first passage.
     """
-    t, v = _record(t, v)
-    if not t[0] <= start < stop <= t[-1]:
+    times, values = _after(t, v, start)
+    if len(t) < 3:
+        raise ValueError("t and v must hold at least 3 samples")
+    if not start < stop <= times[-1]:
         raise ValueError(f"window {start:g} to {stop:g} s is outside the record")
-    first, last = np.interp([start, stop], t, v)
+    first, last = values[0], np.interp(stop, times, values)
     if first == last:
         raise ValueError(f"v does not move between {start:g} and {stop:g} s")
     level = last + (first - last) * math.exp(-1)
-    inside = (t > start) & (t <= stop)
-    times = np.r_[start, t[inside]]
-    values = np.r_[first, v[inside]]
+    times, values = times[times <= stop], values[times <= stop]
     beyond = (values - level) * np.sign(last - first) >= 0
     k = int(np.flatnonzero(beyond)[0])
     crossing = times[k - 1] + (level - values[k - 1]) * (times[k] - times[k - 1]) / (values[k] - values[k - 1])
