@@ -81,7 +81,7 @@ def limits():
 
 
 def read_values(run):
-    """values.csv as {(row, corner): [(value, netlist), ...]}, corner being the first word of 'where'."""
+    """values.csv as {(row, corner): [value, ...]}, corner being the first word of 'where'."""
     path = run / "spec" / "values.csv"
     if not path.is_file():
         raise FigureError(f"{path}: no such file; run signoff first")
@@ -93,15 +93,19 @@ def read_values(run):
             except (TypeError, ValueError):
                 continue
             corner = record["where"].split()[0]
-            values.setdefault((record["row"], corner), []).append((value, record["netlist"]))
+            values.setdefault((record["row"], corner), []).append(value)
     if not values:
         raise FigureError(f"{path}: no figures")
     return values
 
 
 def worst(spec, found):
-    numbers = [value for value, _ in found]
-    return max(numbers) if "max" in spec else min(numbers)
+    return max(found) if "max" in spec else min(found)
+
+
+def logged(path, name):
+    """Every number that a bench printed as 'name = value' into one log."""
+    return re.findall(rf"^{re.escape(name)} = (\S+)$", path.read_text(errors="replace"), re.M)
 
 
 def printed_figure(run, spec, corner):
@@ -116,7 +120,7 @@ def printed_figure(run, spec, corner):
     for log in ("command.log", "run.log"):
         path = folder / log
         if path.is_file():
-            found = re.findall(rf"^{re.escape(figure)} = (\S+)$", path.read_text(errors="replace"), re.M)
+            found = logged(path, figure)
             if len(found) == 1:
                 return float(found[0])
     return None
@@ -128,11 +132,13 @@ def electrical_table(run, values, specs, commit):
              "|---|---|---|---|---|---|---|---|"]
     for row, parameter, condition, source in ELECTRICAL:
         spec = specs[row]
+        percent = spec.get("statistic") == "sigma/mean"
+        scale = 100 if percent else 1
         bounds = []
         if "min" in spec:
             bounds.append(f"at least {spec['min']:g}")
         if "max" in spec:
-            bounds.append(f"at most {spec['max'] * (100 if spec.get('statistic') == 'sigma/mean' else 1):g}")
+            bounds.append(f"at most {spec['max'] * scale:g}")
         cells = []
         for corner in CORNERS:
             found = values.get((row, corner))
@@ -148,8 +154,8 @@ def electrical_table(run, values, specs, commit):
             if figure is None:
                 cells.append("no figure")
             else:
-                cells.append(f"{figure * (100 if spec.get('statistic') == 'sigma/mean' else 1):.3g}")
-        unit = "%" if spec.get("statistic") == "sigma/mean" else spec["unit"]
+                cells.append(f"{figure * scale:.3g}")
+        unit = "%" if percent else spec["unit"]
         lines.append(f"| {parameter} | {condition} | {', '.join(bounds)} | {' | '.join(cells)} | {unit} | {source} |")
     lines.append(ELECTRICAL_END)
     return lines
@@ -160,7 +166,7 @@ def printed(folder, name):
     log = folder / "command.log"
     if not log.is_file():
         raise FigureError(f"{log}: no such file")
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log.read_text(), re.M)
+    found = logged(log, name)
     if len(found) != 1:
         raise FigureError(f"{log}: {len(found)} lines for {name}")
     return float(found[0])
