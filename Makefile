@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff pending crossings clean
+.PHONY: all test signoff pending crossings wakeup-codes wakeup-mismatch clean
 
 all: rtl layout
 
@@ -11,6 +11,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include flow/flow.mk
 include model/model.mk
+include scripts/sizing.mk
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +31,15 @@ signoff: rtl
 # CI. Results go to build/crossings/results.md.
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
+
+# Wake-up against the TRIM1 code at every corner, for the datasheet, outside
+# CI. Results go to build/wakeup_codes/results.md.
+wakeup-codes: rtl layout
+	$(PYTHON) scripts/wakeup_codes.py
+
+# Ten fixed-seed mismatch samples of the wake-up at ss_cold, outside CI
+wakeup-mismatch: rtl layout
+	signoff sim signoff/culvet.toml wakeup --corner ss_cold --samples 10 -j 3 --out build/wakeup_mismatch
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -28,7 +28,8 @@ def measure(corner):
     codes = (bench.trim_code(values, 1, corner.vccd), bench.trim_code(values, 2, corner.vccd))
     if codes != (first.code, bench.DEFAULT_CODE):
         raise bench.BenchError(f"{path}: codes {codes} are not {first.code} and {bench.DEFAULT_CODE}")
-    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name)
+    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name,
+                        vref2=values["v(vref2)"], most_current=bench.MOST_CORE_CURRENT)
 
     try:
         return {

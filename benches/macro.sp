@@ -49,6 +49,7 @@ if code_start_v < half_v
 end
 
 * wake-up with codes 8/8
+* VREF2 above 0.7 V after it means the kick latched on.
 let rdy_rise_s = -1
 meas tran rdy_rise_s when v(vref_rdy)=$&half_v rise=1 from=20u to=540u
 if rdy_rise_s < 0
@@ -62,6 +63,10 @@ else
   meas tran wake2_v find v(vref2) at=$&sample_s
   if wake1_v < 0.15
     echo "VREF1 is below 0.15 V after wake-up, no figures"
+    let valid = 0
+  end
+  if wake1_v > 0.45 | wake2_v > 0.7
+    echo "an output is above the live operating point after wake-up, no figures"
     let valid = 0
   end
 end

@@ -129,7 +129,7 @@ def measure_dc(corner):
             codes = (code, fit.DEFAULT_CODE) if array == 1 else (fit.DEFAULT_CODE, code)
             values = read_sweep(corner, sweep_name(array, code), "temp-sweep", codes, grid)
             bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.SWEEP_LEAST_CURRENT,
-                                sweep_name(array, code))
+                                sweep_name(array, code), vref2=values["v(vref2)"], most_current=bench.MOST_CORE_CURRENT)
             for index, temp in enumerate(values["temp-sweep"]):
                 points.append((temp, bench.SEARCH_VDD, *codes, values["v(vref1)"][index], values["v(vref2)"][index],
                                code in fitted))
@@ -141,7 +141,8 @@ def measure_dc(corner):
     line = [(bench.SEARCH_VDD, here["v(vref1)"][0], here["v(vref2)"][0])]
     line += [(ends["v-sweep"][index], ends["v(vref1)"][index], ends["v(vref2)"][index]) for index in range(2)]
     for name, values in (("model_corner.txt", here), ("model_line.txt", ends)):
-        bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.SWEEP_LEAST_CURRENT, name)
+        bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.SWEEP_LEAST_CURRENT, name,
+                            vref2=values["v(vref2)"], most_current=bench.MOST_CORE_CURRENT)
     for vdd, vref1, vref2 in line:
         points.append((corner.temp, vdd, *default, vref1, vref2, True))
 

@@ -49,15 +49,17 @@ if start_v > 0.01
 end
 
 * A start must end with the kick released and the loop at its nanoampere point.
-* 500 nA is well above the fast hot corner and below the mirror header's limit.
+* The live loop stays below 0.65 V on VREF2 and 0.29 uA at every corner and
+* code; a DC state with the kick latched on lifts VREF2 to 0.62 to 0.96 V and
+* the supply to 0.26 to 1.8 uA, so both ceilings sit just above the live loop.
 let idd_na = -end_idd * 1e9
 let half_v = v(vccd)[0] / 2
 if end_loop_ok_v < half_v
   echo "LOOP_OK is low at the end, the kick is still on, no figures"
   let valid = 0
 end
-if idd_na > 500
-  echo "supply current $&idd_na nA at the end, the loop is not at its operating point, no figures"
+if idd_na > 400 | end2_v > 0.7
+  echo "supply current $&idd_na nA and VREF2 $&end2_v V at the end, the loop is not at its operating point, no figures"
   let valid = 0
 end
 

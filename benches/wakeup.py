@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.common import culvet_bench as bench  # noqa: E402
@@ -15,8 +17,8 @@ LONGEST_RUN = 1.5e-3
 SLOW_CORNER_RUN = 4e-3
 AFTER_READY = 150e-6
 
-DC_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS, "v(ren)", "v(ben)"]
-WAVES = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(pd)", "v(ben)", "v(t1_3)"]
+DC_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS, "v(ren)", "v(ben)", "v(xdut.vb)"]
+WAVES = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(pd)", "v(ben)", "v(t1_3)", "v(loop_ok)", "v(xdut.vb)"]
 
 def operating_points(corner):
     """Control lines for the DC points at the corner supply, replica off and then joined."""
@@ -41,8 +43,10 @@ def read_point(corner, name, codes, replica):
     for pin in ("v(ren)", "v(ben)"):
         if (values[pin][0] > 0.5 * corner.vccd) != replica:
             raise bench.BenchError(f"{path}: {pin} is at {values[pin][0]:.3g} V")
-    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name)
-    return values["v(vref1)"][0], values["v(vref2)"][0]
+    # The current ceiling holds for the core alone, not with the replica joined.
+    bench.check_running(-values[bench.SUPPLY_CURRENT], values["v(vref1)"], bench.POINT_LEAST_CURRENT, path.name,
+                        vref2=values["v(vref2)"], most_current=None if replica else bench.MOST_CORE_CURRENT)
+    return values["v(vref1)"][0], values["v(vref2)"][0], values["v(xdut.vb)"][0]
 
 
 def sources_and_macro(corner, codes):
@@ -99,10 +103,24 @@ def transient(corner, codes, longest=LONGEST_RUN):
     return bench.table(corner.folder / "wakeup.txt", ["time", *WAVES])
 
 
-def measure(corner):
+def search_codes(corner):
     first, second = bench.trim_search(corner, "wakeup_dc", "Culvet wake-up trim search and DC points",
                                       extra_control=operating_points(corner), keep=DC_COLUMNS)
-    codes = (first.code, second.code)
+    return first.code, second.code
+
+
+def points_at(corner, codes):
+    """The DC points alone, at codes that the run sets."""
+    body = bench.dc_circuit(corner.vdd, corner.vccd, *codes)
+    control = f"save {' '.join(DC_COLUMNS)}\n" + operating_points(corner)
+    bench.run(corner, "wakeup_dc", bench.deck("Culvet wake-up DC points at fixed codes", corner, body, control))
+    return codes
+
+
+def measure(corner):
+    # Rows at fixed codes skip the trim search.
+    fixed = bench.codes_from_environment((None, None)) if bench.fixed_codes() else None
+    codes = points_at(corner, fixed) if fixed else search_codes(corner)
 
     # replica against the core alone
     alone = read_point(corner, "alone.txt", codes, replica=False)
@@ -118,11 +136,29 @@ def measure(corner):
     # is repeated over 4 ms, so that the figure says how late it settles.
     waves = transient(corner, codes)
     try:
-        return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd)
+        return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd) | handover(waves, alone, corner)
     except bench.BenchError as error:
         print(f"wakeup: {error}; running {SLOW_CORNER_RUN * 1e3:g} ms", file=sys.stderr)
     waves = transient(corner, codes, SLOW_CORNER_RUN)
-    return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd)
+    return figures | bench.wakeup_figures(waves, alone[0], alone[1], corner.vccd) | handover(waves, alone, corner)
+
+
+def handover(waves, alone, corner):
+    """VB and both outputs against their values without the replica, where BEN falls."""
+    t = waves["time"]
+    try:
+        boost_end = [time for time, direction in
+                     bench.edges(t, waves["v(ben)"], t[0], 0.3 * corner.vccd, 0.7 * corner.vccd) if direction < 0]
+    except ValueError as error:
+        raise bench.BenchError(str(error)) from None
+    if not boost_end:
+        raise bench.BenchError("BEN never falls")
+    at = boost_end[0]
+    return {
+        "vb_handover_mv": (np.interp(at, t, waves["v(xdut.vb)"]) - alone[2]) * 1e3,
+        "vref1_handover_pct": bench.offset_pct(np.interp(at, t, waves["v(vref1)"]), alone[0]),
+        "vref2_handover_pct": bench.offset_pct(np.interp(at, t, waves["v(vref2)"]), alone[1]),
+    }
 
 
 if __name__ == "__main__":

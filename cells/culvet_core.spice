@@ -8,7 +8,7 @@ XMHC VDDM PDH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd
 
 * mirror, unit 1/2, sources on VDDM
 XM1 G G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; IA, four times the stack current, which lifts VREF1 at zero TC to about 0.29 V
-XM2 VB G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; IA/4 into M4/M6; 16 um2 keeps the ratio error near 3 %
+XM2 VB G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 mult=48 ; 1.5 IA into M4/M6; the stack current sets the VB time constant
 XM3 VREF2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; fixed half of N = 0.5 at code 8, which keeps the most-current code under the limit
 XM3T0 D2_0 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; TRIM2 segments, 1, 2, 4 and 8 units
 XM3T1 D2_1 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
@@ -22,27 +22,29 @@ XMK G KD SK1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd
 XMK2 SK1 KD SK2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK3 SK2 KD SK3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK4 SK3 KD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM2K KL G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; triples the stack share during the kick, so VREF1 keeps up with VREF2
+XM2K KL G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; a third more stack current during the kick, so VREF1 keeps up with VREF2
 XSWK VB KB KL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3K KL2 G VDDM VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; doubles the VREF2 charge at code 8 during the kick, so VREF2 reaches its final value before the loop_ok deadline
+XSWK2 VREF2 KB KL2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; opens on release, because after it VREF2 moves by only about 40 mV/ms
 
 * IA sink
-XM5 X5 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; W/L 36 sets IA near 4 nA at tt and 27 C; same unit as M7A/M7B
-XM5C G VREF2 X5 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 mult=12 ; cascode on VREF2 holds M5 near 0.3 V of drain voltage, so its DIBL no longer follows VDD; on VB it slowed the wake-up
+XM5 X5 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38 m=6 mult=6 ; W/L 44 keeps IA near 4 nA at tt with the larger stack share
+XM5C G VREF2 X5 VSS sky130_fd_pr__nfet_01v8 w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38 m=6 mult=6 ; cascode on VREF2 holds M5 near 0.3 V of drain voltage, so its DIBL no longer follows VDD
 
 * thin diode, unit 0.42/8, in its own p-well with the body on VREF1
-XM4 VB VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 ; narrow and long lifts VREF1 at zero TC
-XM4T0 D1_0 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 ; TRIM1 segments set ln K4, the PTAT slope
-XM4T1 D1_1 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XM4T2 D1_2 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-XM4T3 D1_3 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XM4 VB VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24 mult=24 ; base of 24 units, so code 0 still draws 0.6 of the best code's stack current
+XM4T0 D1_0 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; TRIM1 segments 1, 2, 4 and 8 units, a narrow range with fine steps
+XM4T1 D1_1 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XM4T2 D1_2 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XM4T3 D1_3 VB VREF1 VREF1 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 
 * thick-oxide device, two L = 20 um in series for L = 40 um
-XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2 ; W/L against the M4 group sets the PTAT balance, zero TC near TRIM1 code 5 at tt and 9 at ss_cold
-XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=20 ad=1.798 as=1.798 pd=12.98 ps=12.98 m=2 mult=2
+XM6A VREF1 VB S6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.8 l=14 ad=2.552 as=2.552 pd=18.18 ps=18.18 m=2 mult=2 ; 493 um2 like the first core, at the higher density that the faster VB needs
+XM6B S6 VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.8 l=14 ad=2.552 as=2.552 pd=18.18 ps=18.18 m=2 mult=2
 
 * VREF2 diodes, same unit as M5 at half its width, so that VGS7 tracks VREF1 at N = 0.5
-XM7A VREF2 VREF2 MID MID sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 mult=6 ; own p-well, body on MID
-XM7B MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 mult=6
+XM7A VREF2 VREF2 MID MID sky130_fd_pr__nfet_01v8 w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38 m=3 mult=3 ; own p-well, body on MID
+XM7B MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=7.4 l=1 ad=2.146 as=2.146 pd=15.38 ps=15.38 m=3 mult=3
 
 * trim level shifters, VCCD codes to VDD selects
 XLS1_0 T1_0 S1_0 S1B_0 VCCD VDD VSS culvet_lvlshift

@@ -222,3 +222,102 @@ A reviewer with no part in the change read the specification and the plan and ra
      - medium
      - The testbench defaults and the test list follow the 3/8/1 split.
      - tests/test_seq.py. Fixed.
+
+Review of the second landing and of the wake-up plan
+====================================================
+
+A reviewer ran held-out cases on the second landing, and another read the wake-up plan against the specification and ran operating points of the schematic. Their findings changed the core's sizing, the start-up cell and the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - RV9
+     - tt, codes 5/9: the model reaches 1 % at 173 and 209 us while the transistors take 330 and 347 us, so it overstates the margin of VREF_RDY by 138 us.
+     - high
+     - The model's wake-up is to follow each phase of the transistor waveform, fitted in the same bench run, with 1 % times never earlier than the transistors'.
+     - Not built yet; the model keeps its one-level, one-time-constant phases. Open (``signoff/pending``).
+   * - RV10
+     - ss_cold, 10 C, 1.95 V, codes 2/3: the model is off by 0.38 mV on VREF1 and 0.79 mV on VREF2, because its line term is fitted at codes 8/8 only.
+     - medium
+     - Fit the line term across the codes of both trims and compare at both supply ends and the extreme codes.
+     - Not built yet. Open (``signoff/pending``).
+   * - RV11
+     - The drawn core was 149 by 225 um for about 960 um2 of gate.
+     - medium
+     - Denser rows and wiring: blocks side by side in bands, source and drain tracks over their own channel, diode drains strapped to their gates.
+     - ``signoff run signoff/culvet_core.toml``: 102.3 by 104.5 um (10,682 um2, against the reference design's 10,800 um2), DRC and LVS clean. Met.
+   * - RV12
+     - tt, TRIM1 5 to 6 at 85 us after PD falls: the new code restarts the kick and VREF_RDY rises at 508.8 us.
+     - low
+     - The wake-up row assumes steady codes, so the datasheet says that a code change restarts the sequence.
+     - Datasheet, Operation. Met.
+   * - RW1
+     - The kick must release and loop_ok rise within 75 us of PD falling; at ss, 0 C, 1.5 V with codes 9/8 it rose at 87 us.
+     - high
+     - The kick releases once VREF1 (XMS) and VREF2 (XMT, which also makes the release follow the output that needs the charge) are both up, with a VREF2 kick leg (XM3K, XSWK2) that charges VREF2 during the kick.
+     - wakeup bench, ``loop_ok_us``: 45 us at ss_cold and 1.5 V, 18 us at 1.95 V on the schematic, and the replica's kick ends within 10 us of its enable. Met.
+   * - RW2
+     - Codes 0/0 at ss_cold: the stack current falls to 47 pA and the VB time constant to 700 us.
+     - high
+     - Narrower TRIM1 range (a base of 24 units with segments 1/2/4/8), a stack share of 1.5, and a boost of ten periods for TRIM1 codes 0 to 2.
+     - Sizing sweep (tau_VB 56 us at the best code, 88 us at code 0), rows ``rdy_after_settle_codes_0_0`` and ``rdy_after_settle_codes_15_15`` at tt and ss_cold. Met at tt; open at ss_cold at codes 0/0 (see RS2).
+   * - RW3
+     - The handover offset had no budget; one of ten samples at tt settled 13 us after VREF_RDY.
+     - high
+     - Goal of 0.3 % sigma on both outputs at the handover; the faster core's own modes absorb what is left at tt.
+     - Sizing sweep (0.40 % and 0.58 %, goal missed), row ``rdy_after_settle_mismatch`` at tt, and ``make wakeup-mismatch`` at ss_cold, recorded in the design notes.
+   * - RW4
+     - ss_cold, a 20 us dip to 0.9 V: the canary's pull-down held its gate charge for about 100 us, so it did not trip.
+     - medium
+     - A stored-supply dip detector (XMDC, XCM, XMD) pulls the canary output up once VDD falls 0.6 V below its pre-dip value, and a capacitor from VDD to H1 (XCH) makes the pull-down follow VDD. The canary's mirror copies shrink to IA/16 and IA/32 (0.62 nA at tt with 15/15).
+     - Rows ``rdy_clear_on_vdd_dip`` and ``rdy_at_low_vdd_hot``: met at every corner on the schematic (loop_ok falls 1.4 us after VDD reaches 0.9 V at ss_cold).
+   * - RW5
+     - A cut-area core moved both levels about 15 % low, under the kick's fixed VREF1 trip.
+     - medium
+     - The area on VB is kept and the levels are stated: VREF1 250 to 291 mV and VREF2 499 to 582 mV at codes 8/8 across the corners.
+     - tc bench (27 C levels at the best codes) and the wakeup bench's ``loop_ok_us``. Met; see RS3 for the margin of ``function_typical``.
+
+Review of the chosen sizing
+===========================
+
+A reviewer with no part in the sizing ran the project's benches on the schematic of the "plan" row of the core sizing sweep (``signoff sim signoff/culvet.toml BENCH --schematic --samples 0 -j 1 --corner C``), with the start-up cell as it stood during the review, plus operating points and TRIM1 sweeps of fixed-seed mismatch draws in scratch decks made from the benches' own netlists. The findings below were each shown by a run. The kick's release figures were still being tuned, so they appear only where they set a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - RS1
+     - ss_cold, best codes 8/8 (``wakeup --corner ss_cold``): 665.7 us, and VREF_RDY rises 218 us before VREF1 settles. At the handover VB is within 0.84 mV of final, yet VREF1 is 1.06 % low. A scratch copy of the same transient shows the replica's VBR within 2.5 mV there and G 2.5 mV above final, so the mirror current is about 8 % low. Joined, VREF1 only moves from -1.30 to -1.12 % between 350 and 436 us, so the joined loop has a mode far slower than tau_VB (56 us). The kick leaves VREF1 at +9.7 % and VB at +65 mV when the boost starts. At ss, 0 C, 1.95 V the wake-up is 775.8 us, with VREF1 1.15 % low and VB 1.9 mV low at the handover. A VB budget of 2 mV is itself 0.8 % of VREF1 at ss_cold.
+     - high
+     - The boost budget must bound VREF1 and G as well as VB. The joined loop's slowest mode should be measured with a small step on VREF1, replica joined, at ss_cold and its lowest codes, and budgeted in place of tau_VB alone. The kick should leave VREF1, not only VB, near final when the boost starts. The 42.5 us of margin fits one more boost period at most.
+     - Rows ``wakeup``, ``rdy_after_settle`` and ``wakeup_slow_high_vdd`` at ss_cold (missed), the wakeup bench's ``vref1_handover_pct`` beside ``vb_handover_mv``, and a joined-step deck recorded in the design notes. Open.
+   * - RS2
+     - ss_cold at low TRIM2 codes. With codes 0/0 VREF_RDY rises at 508.8 us after PD falls with VREF2 5.5 % high and VREF1 2.0 % low, and VREF2 is still 2.8 % high at 4 ms, so ``rdy_after_settle_codes_0_0`` gives no figure. With codes 8/0 (``--at trim1=8 --at trim2=0``) the boost has 8 periods, VREF2 is 11.4 % high at its start and 2.8 % high at VREF_RDY, and it settles at 3962 us (margin -3515 us). At 1.95 V it does not settle within 4 ms. TRIM2 code 0 leaves N at 0.25 and 60 pA in the VREF2 branch, so the joined VREF2 mode is about 5 pF/(33 gm7/2) = 155 us and the core alone about 5 ms. No budget covers the VREF2 node, and the longer boost is keyed on TRIM1 only.
+     - high
+     - Narrow TRIM2. Its best code is 8 at all three corners and in the first mismatch draw at tt, so half-weight segments on a larger fixed M3 raise N at code 0 and lower it at code 15, which also frees supply current. Budget the VREF2 node at the lowest TRIM2 code at ss_cold, and key any longer boost on both codes. The kick's VREF2 release must hold at the lowest final VREF2 (421 mV at ss_cold).
+     - ``rdy_after_settle_codes_0_0`` at ss_cold (no figure today) and a wake-up at ss_cold with codes 8/0, to be added as a row. Open.
+   * - RS3
+     - Levels at the edge of ``function_typical``. The macro bench at tt gives 9.68 % against 10 % (VREF2 541.9 mV, 1.9 mV inside the limit). At tt's best codes 7/8 VREF1 is 269.1 mV and VREF2 538.0 mV, both 10.3 % below 0.3 and 0.6 V. The VREF2 sigma of 0.58 % is 3.1 mV, more than the margin. At ss_cold VREF2 is 499 mV at 8/8 and 421 mV at 0/0.
+     - medium
+     - Raise VREF2 without extra current. M7A/M7B at 7.4/2 m=3 raised VREF2 by 18 mV and cut its TC in the wide_m7 row of the sizing sweep. Then state the range of both levels for the comparator and the ADC in the datasheet.
+     - macro bench at tt (``vref_error_pct``) and the tc bench's 27 C levels at the best codes. Met by 0.3 points.
+   * - RS4
+     - TRIM1 codes 0 to 2 get a 10-period boost, so VREF_RDY rises on the 17th CLK edge, 488 to 519 us after PD falls, depending on clock phase. The wakeup bench with codes 0/0 gives 508.8 us at tt and at ss_cold, and at tt both outputs have settled 273 us before VREF_RDY. Neither the datasheet nor the architecture's wake-up table says so. No corner or mismatch sample needs these codes (best TRIM1 codes 7 to 8 at tt, 8 at ss_cold, 12 to 13 at ff_hot), so the wake-up row holds.
+     - low
+     - Give the wake-up time against the code in the datasheet. Or move the TRIM1 range up by raising the M4 base, since codes 0 to 6 go unused, and check the supply at 15/15 again.
+     - wakeup bench at tt and ss_cold with codes 0/0, and the datasheet's wake-up table. Open.
+
+Checked without a fault: the supply current at tt with codes 15/15 (21.8 nA on the idle bench); headroom at 1.5 V (ff_hot with 15/15 raises VREF_RDY at 467.8 us with the loop at 263 nA and 146 mV across the header, and at ss_cold M2 keeps 0.92 V and M5 keeps 198 mV at 8/8 and 149 mV at 0/0); the power-down current at ff_hot (0.27 nA, also with VCCD at 1.6 V); start-up at ss_cold (247 mV); line sensitivity at ss_cold and ff_hot (0.19 and 0.15 %/V); and the wake-up at tt (447.8 us, 264 us of margin) and at ss_cold with 15/15 (266 us of margin). The trim range also covers the corners and the mismatch draws. At ff_hot code 15 gives 76 ppm/C against 48 at the best code, and in eight draws the best code is 12 or 13, with code 15 at 80 to 88 ppm/C. At tt seven draws give best codes 7 or 8 at 119 to 124 ppm/C, so the 122 ppm/C floor sets the margin to 150, not the trim step (10 to 13 ppm/C near the best code). tau_VB at ss_cold works out at 83, 79 and 74 us for TRIM1 codes 1, 2 and 3 (C_VB taken as 0.925 pF), so the switch to 8 boost periods at code 3 matches the budget. The handover offset of the first mismatch draw at tt (0.40 % on VREF1, 0.45 % on VREF2) still leaves 268 us of margin, because the core's own modes at tt are now fast. The 0.3 % goal therefore fails no case at tt. At ss_cold it cannot be judged while RS1 stands.
+
+We agree that the wide sizing should not be chosen, though code 0 is not the deciding figure. Its best codes are 10, 13 and 14, so codes below about 5 are never needed and could take a longer boost. What decides it is tau_VB at its best code at ss_cold (74 us against 56 us), with RS1 showing that even 56 us is not enough, and ff_hot's best code at 14 of 15, which leaves no room for the spread of one code seen in the mismatch draws.

@@ -9,9 +9,9 @@ set unit_types {
     kickp    pfet_01v8             0.42   1
     kickn    nfet_01v8             0.42   1
     kick     nfet_g5v0d10v5        0.42   20
-    sink     nfet_01v8             3      1
+    sink     nfet_01v8             7.4    1
     ratio    nfet_01v8             0.42   8
-    thick    nfet_g5v0d10v5        6.2    20
+    thick    nfet_g5v0d10v5        8.8    14
     gate_n   nfet_01v8             0.42   0.5
     gate_p   pfet_01v8             0.42   0.5
     shift_in_p  pfet_01v8          0.42   1
@@ -25,7 +25,7 @@ set unit_types {
 set devices {
     MHC    header    1   VDDM    PDH     VDD     VDD
     M1     mirror   32   G       G       VDDM    VDD
-    M2     mirror    8   VB      G       VDDM    VDD
+    M2     mirror   48   VB      G       VDDM    VDD
     M3     mirror    8   VREF2   G       VDDM    VDD
     M3T0   mirror    1   D2_0    G       VDDM    VDD
     M3T1   mirror    2   D2_1    G       VDDM    VDD
@@ -33,23 +33,25 @@ set devices {
     M3T3   mirror    8   D2_3    G       VDDM    VDD
     M2K    mirror   16   KL      G       VDDM    VDD
     SWK    switch    1   VB      KB      KL      VDD
+    M3K    mirror   16   KL2     G       VDDM    VDD
+    SWK2   switch    1   VREF2   KB      KL2     VDD
     KDP    kickp     1   KD      KB      VDD     VDD
     KDN    kickn     1   KD      KB      VSS     VSS
     MK     kick      1   G       KD      SK1     VSS
     MK2    kick      1   SK1     KD      SK2     VSS
     MK3    kick      1   SK2     KD      SK3     VSS
     MK4    kick      1   SK3     KD      VSS     VSS
-    M5     sink     12   X5      VREF1   VSS     VSS
-    M5C    sink     12   G       VREF2   X5      VSS
-    M4     ratio    16   VB      VB      VREF1   VREF1
-    M4T0   ratio     2   D1_0    VB      VREF1   VREF1
-    M4T1   ratio     4   D1_1    VB      VREF1   VREF1
-    M4T2   ratio     8   D1_2    VB      VREF1   VREF1
-    M4T3   ratio    16   D1_3    VB      VREF1   VREF1
+    M5     sink      6   X5      VREF1   VSS     VSS
+    M5C    sink      6   G       VREF2   X5      VSS
+    M4     ratio    24   VB      VB      VREF1   VREF1
+    M4T0   ratio     1   D1_0    VB      VREF1   VREF1
+    M4T1   ratio     2   D1_1    VB      VREF1   VREF1
+    M4T2   ratio     4   D1_2    VB      VREF1   VREF1
+    M4T3   ratio     8   D1_3    VB      VREF1   VREF1
     M6A    thick     2   VREF1   VB      S6      VSS
     M6B    thick     2   S6      VB      VSS     VSS
-    M7A    sink      6   VREF2   VREF2   MID     MID
-    M7B    sink      6   MID     MID     VSS     VSS
+    M7A    sink      3   VREF2   VREF2   MID     MID
+    M7B    sink      3   MID     MID     VSS     VSS
 }
 
 # Matched groups, common-centroid with a dummy at each row end
@@ -57,7 +59,7 @@ set devices {
 # p-well island between n-well stripes.
 # block   well    body   rows  dummies  devices
 set groups {
-    mirror  nwell   VDD    4     1   {M1 M2 M3 M3T0 M3T1 M3T2 M3T3 M2K}
+    mirror  nwell   VDD    4     1   {M1 M2 M3 M3T0 M3T1 M3T2 M3T3 M2K M3K}
     ratio   dnwell  VREF1  5     1   {M4 M4T0 M4T1 M4T2 M4T3}
     sink    psub    VSS    2     1   {M5 M5C}
     stack   dnwell  MID    1     1   {M7A M7B}
@@ -65,49 +67,49 @@ set groups {
     kick    hvpsub  VSS    1     0   {MK MK2 MK3 MK4}
 }
 
-# Rows from bottom to top: block and row index
+# Bands from bottom to top. A band is a list of block and row index whose
+# rows sit side by side, so the M5 rows flank the M7 tub and all four devices
+# share one centroid. A bare block name gives each of its rows a band.
 set floorplan {
-    {input 0} {load 0} {shift 0}
-    {kick 0} {thick 0}
-    {sink 0} {stack 0} {sink 1}
-    {ratio 0} {ratio 1} {ratio 2} {ratio 3} {ratio 4}
-    {mirror 0} {mirror 1} {mirror 2} {mirror 3}
+    input load shift kick
+    {sink 0 stack 0 sink 1}
+    thick ratio mirror
 }
-
-# Blocks are left-aligned. The M7 tub row is centred on the M5 rows around it,
-# so that all four devices share one centroid.
-set centred_on {stack sink}
 
 set ports {T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 PDH KB G VDDM VB VREF1 MID VREF2 VCCD VDD VSS}
 
 # Trunk columns at the left edge, from the array outwards. The quiet nets come
 # first and VSS parts them from the supply-following ones. KL is no port but
-# gets a column too, because over the rows its trunk ran beside D2_3.
-set port_columns {VREF2 MID VREF1 VB VSS VDDM G KL VDD KB PDH VCCD T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3}
+# gets a column too, because over the rows its trunk ran beside D2_3. The trim,
+# kick and power-down inputs keep short trunks next to their own devices.
+set port_columns {VREF2 MID VREF1 VB VSS VDDM G KL VDD}
 
 # Track ranks, packed from the devices outwards. A VSS shield track is put
-# between the loud ranks and the quiet ones, between VB and VREF2, and on top
-# of a row that holds both loud and quiet tracks. G goes first, away from the
-# shield, because its own capacitance to VSS keeps it from following VDD.
+# between the loud ranks and the quiet ones, and on top of a row that holds
+# both loud and quiet tracks. G goes first, away from the shield, because its
+# own capacitance to VSS keeps it from following VDD.
 set ranks {
     0 {G}
-    1 {VDD VDDM KB KL PDH S1_* S2_* S1B_* S2B_*}
+    1 {VDD VDDM KB KL KL2 PDH S1_* S2_* S1B_* S2B_*}
     3 {VSS}
     4 {VB VREF1 D1_* S6}
     5 {VREF2 MID D2_*}
 }
 
 # Spacings in um
-set track_pitch 0.6
+set track_pitch 0.5
 set track_width 0.28
 set stub_width 0.26
-set trunk_pitch 0.9
+set trunk_pitch 0.7
 set trunk_width 0.4
-set slot_gap 0.6
+set slot_gap 0.4
 set stripe_gap 2.4
-set region_gap 2.0
-set tub_margin 2.2
+set region_gap 2.1
+set tub_margin 1.5
+set tub_gap 3.6
 set nwell_to_dnwell 4.6
+set dnwell_spacing 6.4
+set tub_clearance 1.5
 
 # Units are saved under build/layout so that their geometry can be read back
 file mkdir build/layout build/gds
@@ -166,11 +168,24 @@ foreach {unit generator w l} $unit_types {
         }
     }
     set gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
-    set unit_info($unit) [dict create half $half gate_y $gate_y \
+    set gate_left [lindex $gate 0]
+    set gate_right [lindex $gate 2]
+    foreach rect [mag_rects unit_$unit.mag metal1] {
+        if {[lindex $rect 1] <= $gate_y && [lindex $rect 3] >= $gate_y} {
+            set gate_left [expr {min($gate_left, [lindex $rect 0])}]
+            set gate_right [expr {max($gate_right, [lindex $rect 2])}]
+        }
+    }
+    # Thick-oxide units keep their gate contacts further from the tap strip,
+    # to avoid notches in the merged thick-oxide layer between the units.
+    set clearance [expr {[string match *g5v0* $generator] ? 1.5 : 0.9}]
+    set unit_info($unit) [dict create half $half gate_y $gate_y clearance $clearance \
         source_x [expr {([lindex $source 0] + [lindex $source 2]) / 2}] \
         drain_x [expr {([lindex $drain 0] + [lindex $drain 2]) / 2}] \
         gate_x [expr {([lindex $gate 0] + [lindex $gate 2]) / 2}] \
+        gate_left $gate_left gate_right $gate_right \
         top [expr {[lindex $source 3] - $gate_y}] \
+        bottom [expr {[lindex $source 1] - $gate_y}] \
         contact_mid [expr {([lindex $source 1] + [lindex $source 3]) / 2 - $gate_y}]]
 }
 
@@ -290,9 +305,19 @@ foreach {block well body rows dummies names} $groups {
     }
 }
 
+# Slot width, gaps included
+proc slot_width {slot} {
+    global unit_info slot_gap
+    return [expr {2 * [dict get $unit_info([lindex $slot 0]) half] + $slot_gap}]
+}
+
 # Level shifters and transmission gates
 # Each shifter's own nets carry its array and bit, as in culvet_lvlshift.
-foreach block {input load shift} { set block_rows($block,0) {} }
+# The header and kick driver stand first, next to the trunks of VDDM and KL.
+# The rows of one column are padded to a common width, so that its devices
+# stay above one another and its tracks stay short.
+set columns [list [dict create input {} \
+    load [lmap name {MHC SWK SWK2 KDP} {device_slot $name}] shift [list [device_slot KDN]]]]
 foreach array {1 2} output {VB VREF2} {
     for {set bit 0} {$bit < 4} {incr bit} {
         set in T${array}_$bit
@@ -301,30 +326,46 @@ foreach array {1 2} output {VB VREF2} {
         set inb INB${array}_$bit
         set segment D${array}_$bit
         set shifter XLS${array}_$bit
-        lappend block_rows(input,0) [list shift_in_p VCCD $inb $in VCCD $shifter.XMIP]
-        lappend block_rows(shift,0) [list shift_in_n VSS $inb $in VSS $shifter.XMIN] \
-            [list shift_pull VSS $outb $in VSS $shifter.XMNA] \
-            [list shift_pull VSS $out $inb VSS $shifter.XMNB] \
-            [list gate_n $output $segment $out VSS XT${array}N_$bit]
-        lappend block_rows(load,0) [list shift_load VDD $outb $out VDD $shifter.XMPA] \
-            [list shift_load VDD $out $outb VDD $shifter.XMPB] \
-            [list gate_p $output $segment $outb VDD XT${array}P_$bit]
+        lappend columns [dict create \
+            input [list [list shift_in_p VCCD $inb $in VCCD $shifter.XMIP]] \
+            shift [list [list shift_in_n VSS $inb $in VSS $shifter.XMIN] \
+                [list shift_pull VSS $outb $in VSS $shifter.XMNA] \
+                [list shift_pull VSS $out $inb VSS $shifter.XMNB] \
+                [list gate_n $output $segment $out VSS XT${array}N_$bit]] \
+            load [list [list shift_load VDD $outb $out VDD $shifter.XMPA] \
+                [list shift_load VDD $out $outb VDD $shifter.XMPB] \
+                [list gate_p $output $segment $outb VDD XT${array}P_$bit]]]
     }
 }
-foreach name {MHC SWK KDP} { lappend block_rows(load,0) [device_slot $name] }
-lappend block_rows(shift,0) [device_slot KDN]
+foreach block {input load shift} {
+    set block_rows($block,0) {}
+    set carry($block) 0
+}
+foreach column $columns {
+    dict for {block slots} $column {
+        set width($block) [tcl::mathop::+ 0 {*}[lmap slot $slots {slot_width $slot}]]
+    }
+    set widest [tcl::mathfunc::max $width(input) $width(load) $width(shift)]
+    dict for {block slots} $column {
+        if {$slots eq {}} {
+            set carry($block) [expr {$carry($block) + $widest}]
+            continue
+        }
+        set slots [lmap slot $slots {lrange [concat $slot 0 0] 0 7}]
+        lset slots end 6 [expr {$widest - $width($block)}]
+        lset slots 0 7 $carry($block)
+        set carry($block) 0
+        lappend block_rows($block,0) {*}$slots
+    }
+}
 set block_well(input) {nwell VCCD}
 set block_well(load) {nwell VDD}
 set block_well(shift) {psub VSS}
 
 # Row geometry
 # A slot's x range includes half a gap on each side. Where the body changes
-# inside a tub, the gap is widened to hold an n-well stripe.
-proc slot_width {slot} {
-    global unit_info slot_gap
-    return [expr {2 * [dict get $unit_info([lindex $slot 0]) half] + $slot_gap}]
-}
-
+# inside a tub, the gap is widened to hold an n-well stripe. Elements 6 and 7
+# of a slot, where given, pad it after and before.
 proc row_edges {slots} {
     global stripe_gap slot_gap
     set x 0
@@ -333,76 +374,127 @@ proc row_edges {slots} {
     foreach slot $slots {
         set body [lindex $slot 4]
         if {$previous ne "" && $body ne $previous} { set x [expr {$x + $stripe_gap - $slot_gap}] }
+        lassign [lrange [concat $slot 0 0] 6 7] after before
+        set x [expr {$x + $before}]
         set width [slot_width $slot]
         lappend edges [list $x [expr {$x + $width}]]
-        set x [expr {$x + $width}]
+        set x [expr {$x + $width + $after}]
         set previous $body
     }
     return $edges
 }
 
-array set block_width {}
+set bands {}
 foreach entry $floorplan {
-    lassign $entry block r
-    set edges [row_edges $block_rows($block,$r)]
-    set row_width($block,$r) [lindex $edges end 1]
-    set family [expr {[dict exists $centred_on $block] ? [dict get $centred_on $block] : $block}]
-    if {![info exists block_width($family)] || $row_width($block,$r) > $block_width($family)} {
-        set block_width($family) $row_width($block,$r)
+    if {[llength $entry] > 1} {
+        lappend bands $entry
+        continue
+    }
+    for {set r 0} {[info exists block_rows($entry,$r)]} {incr r} { lappend bands [list $entry $r] }
+}
+set floorplan $bands
+
+array set block_width {}
+foreach band $floorplan {
+    foreach {block r} $band {
+        set row_width($block,$r) [lindex [row_edges $block_rows($block,$r)] end 1]
+        if {![info exists block_width($block)] || $row_width($block,$r) > $block_width($block)} {
+            set block_width($block) $row_width($block,$r)
+        }
     }
 }
 
-puts "Floorplan, top row first"
-foreach entry [lreverse $floorplan] {
-    lassign $entry block r
-    puts [format "%-7s %d  %s" $block $r [join [lmap slot $block_rows($block,$r) {lindex $slot 5}]]]
+puts "Floorplan, top band first"
+foreach band [lreverse $floorplan] {
+    foreach {block r} $band {
+        puts [format "%-7s %d  %s" $block $r [join [lmap slot $block_rows($block,$r) {lindex $slot 5}]]]
+    }
 }
 
 # Placement
-# Slot positions, terminals and tap runs of every row, before any height is
+# Slot positions, terminals and tap runs of every band, before any height is
 # known. A terminal is {side net x from}: side is gate (tracks under the row)
 # or side (tracks over it, for sources and drains), and its stub starts at
-# from above the gate contacts, or at the tap strip.
+# from above the gate contacts, or at the tap strip. Dummies are tied to
+# their own tap strip and get no tracks. A tie is a metal1 strap
+# {left right from to}, from the tap strip or a height above the gate contacts.
 array set row_terminals {}
 array set row_units {}
 array set row_runs {}
+array set row_ties {}
+array set row_segments {}
 array set net_rows {}
 array set first_x {}
+array set first_row {}
 set index 0
-foreach entry $floorplan {
-    lassign $entry block r
-    set slots $block_rows($block,$r)
-    set edges [row_edges $slots]
-    set family [expr {[dict exists $centred_on $block] ? [dict get $centred_on $block] : $block}]
-    set row_left($index) [expr {($block_width($family) - $row_width($block,$r)) / 2}]
+foreach band $floorplan {
     set terminals {}
     set units {}
-    foreach slot $slots edge $edges {
-        lassign $slot unit source drain gate
-        set info $unit_info($unit)
-        set origin_x [expr {$row_left($index) + ([lindex $edge 0] + [lindex $edge 1]) / 2}]
-        lappend units [list $unit $origin_x]
-        set contact [dict get $info contact_mid]
-        lappend terminals [list side $source [expr {$origin_x + [dict get $info source_x]}] $contact] \
-            [list side $drain [expr {$origin_x + [dict get $info drain_x]}] $contact] \
-            [list gate $gate [expr {$origin_x + [dict get $info gate_x]}] 0]
-    }
-
-    # Tap runs: slots of one body between n-well stripes. Striped rows tie
-    # each p-well island to its body track from the source column of its
-    # first unit, which is clear of the gate stubs below the channel.
     set runs {}
-    set run_body ""
-    foreach slot $slots edge $edges {
-        set left [expr {$row_left($index) + [lindex $edge 0]}]
-        set right [expr {$row_left($index) + [lindex $edge 1]}]
-        if {[lindex $slot 4] ne $run_body} {
-            set run_body [lindex $slot 4]
-            set x [expr {($left + $right) / 2 + [dict get $unit_info([lindex $slot 0]) source_x]}]
-            lappend runs [list $run_body $left $right $x]
-        } else {
-            lset runs end 2 $right
+    set ties {}
+    set segments {}
+    set offset 0
+    foreach {block r} $band {
+        set slots $block_rows($block,$r)
+        set edges [row_edges $slots]
+        if {[llength $band] == 2} { set offset [expr {($block_width($block) - $row_width($block,$r)) / 2}] }
+        lassign $block_well($block) well
+        if {$segments ne {}} {
+            set offset [expr {$offset + ("dnwell" in [list $well $previous_well] ? $tub_gap : $region_gap)}]
         }
+        lappend segments [list $block $well $offset [expr {$offset + $row_width($block,$r)}]]
+        foreach slot $slots edge $edges {
+            lassign $slot unit source drain gate
+            set info $unit_info($unit)
+            set origin_x [expr {$offset + ([lindex $edge 0] + [lindex $edge 1]) / 2}]
+            lappend units [list $unit $origin_x]
+            if {[lindex $slot 5] eq "dummy"} {
+                lappend ties [list [expr {$origin_x + [dict get $info source_x] - 0.13}] \
+                    [expr {$origin_x + [dict get $info drain_x] + 0.13}] tap [dict get $info top]]
+                continue
+            }
+            # A source or drain on the gate's net is strapped to the gate
+            # contact, and one on the body's net drops to the tap strip beside
+            # the gate contact where that leaves the 0.14 um metal1 spacing.
+            # The generator puts every contact column exactly at that spacing,
+            # so the test allows for rounding. Neither gets a track.
+            set contact [dict get $info contact_mid]
+            set gate_x [dict get $info gate_x]
+            foreach net [list $source $drain] side {source drain} {
+                set column [dict get $info ${side}_x]
+                set outward [expr {$column < $gate_x ? -1 : 1}]
+                set inner [expr {$column - $outward * 0.025}]
+                set room [expr {$outward < 0 ? [dict get $info gate_left] - $inner : $inner - [dict get $info gate_right]}]
+                if {$net eq $gate} {
+                    lappend ties [list [expr {$origin_x + min($column, $gate_x) - 0.115}] \
+                        [expr {$origin_x + max($column, $gate_x) + 0.115}] 0 $contact]
+                } elseif {$net eq [lindex $slot 4] && $room > 0.1399} {
+                    lappend ties [list [expr {$origin_x + min($inner, $column + $outward * 0.115)}] \
+                        [expr {$origin_x + max($inner, $column + $outward * 0.115)}] tap $contact]
+                } else {
+                    lappend terminals [list side $net [expr {$origin_x + $column}] $contact]
+                }
+            }
+            lappend terminals [list gate $gate [expr {$origin_x + $gate_x}] 0]
+        }
+
+        # Tap runs: slots of one body between n-well stripes. Striped rows tie
+        # each p-well island to its body track from the source column of its
+        # first unit, which is clear of the gate stubs below the channel.
+        set run_body ""
+        foreach slot $slots edge $edges {
+            set left [expr {$offset + [lindex $edge 0]}]
+            set right [expr {$offset + [lindex $edge 1]}]
+            if {[lindex $slot 4] ne $run_body} {
+                set run_body [lindex $slot 4]
+                set x [expr {($left + $right) / 2 + [dict get $unit_info([lindex $slot 0]) source_x]}]
+                lappend runs [list $run_body $left $right $x $well $block]
+            } else {
+                lset runs end 2 $right
+            }
+        }
+        set offset [expr {$offset + $row_width($block,$r)}]
+        set previous_well $well
     }
     if {[llength $runs] > 1} {
         foreach run $runs { lappend terminals [list gate [lindex $run 0] [lindex $run 3] tap] }
@@ -411,29 +503,38 @@ foreach entry $floorplan {
     foreach terminal $terminals {
         lassign $terminal side net x
         lappend net_rows($net) [list $index $side]
-        if {![info exists first_x($net)] || $x < $first_x($net)} { set first_x($net) $x }
+        if {![info exists first_row($net)]} { set first_row($net) $index }
+        if {$first_row($net) == $index && (![info exists first_x($net)] || $x < $first_x($net))} {
+            set first_x($net) $x
+        }
     }
     if {[llength $runs] == 1} {
         set body [lindex $runs 0 0]
         lappend net_rows($body) [list $index tap]
         set left [lindex $runs 0 1]
-        if {![info exists first_x($body)] || $left < $first_x($body)} { set first_x($body) $left }
+        if {![info exists first_row($body)]} { set first_row($body) $index }
+        if {$first_row($body) == $index && (![info exists first_x($body)] || $left < $first_x($body))} {
+            set first_x($body) $left
+        }
     }
     set row_terminals($index) $terminals
     set row_units($index) $units
     set row_runs($index) $runs
+    set row_ties($index) $ties
+    set row_segments($index) $segments
     incr index
 }
 
 # Tub rings are tapped along their bottom edge, next to the tub's first row.
 set index 0
 set seen {}
-foreach entry $floorplan {
-    lassign $entry block r
-    lassign $block_well($block) well body
-    if {$well eq "dnwell" && $block ni $seen} {
-        lappend seen $block
-        lappend net_rows($body) [list $index ring]
+foreach band $floorplan {
+    foreach {block r} $band {
+        lassign $block_well($block) well body
+        if {$well eq "dnwell" && $block ni $seen} {
+            lappend seen $block
+            lappend net_rows($body) [list $index ring]
+        }
     }
     incr index
 }
@@ -441,8 +542,8 @@ foreach entry $floorplan {
 # Trunks
 # Every net that reaches more than one track or tap, and every port, gets a
 # vertical metal3 trunk. Ports and KL line up at the left edge. Other trunks
-# sit just left of their first terminal, over the rows, and move left where
-# another trunk crosses the same rows.
+# sit just left of their first terminal in their lowest row, and move to the
+# nearest free place where another trunk crosses the same rows.
 set placed {}
 proc clear_at {x low high} {
     global placed trunk_pitch
@@ -459,14 +560,15 @@ array unset trunk_x
 set column 0
 foreach net $port_columns {
     set indices [lmap item $net_rows($net) {lindex $item 0}]
-    set x [expr {-3.0 - $column * $trunk_pitch}]
+    set x [expr {-0.5 - $column * $trunk_pitch}]
     incr column
     set trunk_x($net) $x
     lappend placed [list $x [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
 }
 set locals {}
 foreach net [lsort [array names net_rows]] {
-    if {[info exists trunk_x($net)] || [llength [lsort -unique $net_rows($net)]] < 2} continue
+    if {[info exists trunk_x($net)]} continue
+    if {[llength [lsort -unique $net_rows($net)]] < 2 && $net ni $ports} continue
     set indices [lmap item $net_rows($net) {lindex $item 0}]
     set low [tcl::mathfunc::min {*}$indices]
     set high [tcl::mathfunc::max {*}$indices]
@@ -474,9 +576,10 @@ foreach net [lsort [array names net_rows]] {
 }
 foreach trunk [lsort -integer -decreasing -index 3 $locals] {
     lassign $trunk net low high
-    set x [expr {$first_x($net) - 0.6}]
-    for {set step 0} {$step < 1000 && ![clear_at $x $low $high]} {incr step} {
-        set x [expr {$x - $trunk_pitch / 3}]
+    set start [expr {$first_x($net) - 0.6}]
+    set x $start
+    for {set step 1} {$step < 1000 && ![clear_at $x $low $high]} {incr step} {
+        set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $trunk_pitch / 3}]
     }
     set trunk_x($net) $x
     lappend placed [list $x $low $high]
@@ -502,7 +605,7 @@ proc pack {spans} {
     set groups [lsort -integer -unique [lmap span $spans {rank [lindex $span 0]}]]
     set previous ""
     foreach group $groups {
-        if {$previous ne "" && (($previous <= 2 && $group >= 4) || ($previous == 4 && $group == 5))} {
+        if {$previous ne "" && $previous <= 2 && $group >= 4} {
             lappend shields $count
             incr count
         }
@@ -542,9 +645,10 @@ proc stub {x from to} {
 load culvet_core
 snap internal
 
-# Rows and in-row wiring
-# Tracks on metal2 run under each row for gates and over it for sources and
-# drains. Every terminal drops a metal1 stub to its track through a via1.
+# Bands and in-band wiring
+# Tracks on metal2 run under each band for gates, the highest one over the
+# gate contacts, and over it for sources and drains. Every terminal drops a
+# metal1 stub to its track through a via1.
 set tracks {}
 set taps {}
 set wells {}
@@ -552,20 +656,27 @@ set stripes {}
 set y 0
 set previous ""
 set index 0
-foreach entry $floorplan {
-    lassign $entry block r
-    lassign $block_well($block) well body
-
-    if {$previous ne "" && $previous ne $block_well($block)} {
-        set y [expr {$y + $region_gap}]
-        if {"dnwell" in [list $well [lindex $previous 0]]} {
-            set y [expr {$y + $tub_margin + 1.5}]
+foreach band $floorplan {
+    set band_wells [lsort -unique [lmap {block r} $band {lindex $block_well($block) 0}]]
+    set band_blocks [lsort -unique [lmap {block r} $band {set block}]]
+    if {$previous ne "" && $previous ne [lmap block $band_blocks {set block_well($block)}]} {
+        # Bands in other wells keep their spacing from the devices and wells
+        # of the band below, and may reach over its tracks. A tub keeps its
+        # ring tap clear of those tracks.
+        set both [concat $band_wells $previous_wells]
+        if {"dnwell" in $band_wells && "dnwell" in $previous_wells} {
+            set clear [expr {2 * $tub_margin - 0.2 + $dnwell_spacing}]
+        } elseif {"dnwell" in $both && "nwell" in $both} {
+            set clear [expr {$tub_margin + $nwell_to_dnwell + 0.3}]
+        } elseif {"dnwell" in $both} {
+            set clear [expr {$tub_margin + 0.2 + $tub_clearance}]
+        } else {
+            set clear $region_gap
         }
-        if {[lsort [list $well [lindex $previous 0]]] eq {dnwell nwell}} {
-            set y [expr {$y + $nwell_to_dnwell}]
-        }
+        set y [expr {max($y + ("dnwell" in $band_wells ? 1.0 : 0), $well_top + $clear)}]
     }
-    set previous $block_well($block)
+    set previous [lmap block $band_blocks {set block_well($block)}]
+    set previous_wells $band_wells
 
     array unset reach
     foreach terminal $row_terminals($index) {
@@ -587,13 +698,31 @@ foreach entry $floorplan {
     }
 
     set tallest 0
+    set lowest 0
+    set shortest 1e9
+    set clearance 0
     foreach unit $row_units($index) {
-        set tallest [expr {max($tallest, [dict get $unit_info([lindex $unit 0]) top])}]
+        set info $unit_info([lindex $unit 0])
+        set clearance [expr {max($clearance, [dict get $info clearance])}]
+        set tallest [expr {max($tallest, [dict get $info top])}]
+        set lowest [expr {max($lowest, [dict get $info bottom])}]
+        set shortest [expr {min($shortest, [dict get $info top])}]
     }
     set tap_y [expr {$y + 0.5}]
-    set gate_track_y [expr {$tap_y + 1.0}]
-    set gate_y [expr {$gate_track_y + ($levels(gate) - 1) * $track_pitch + 0.9}]
-    set side_track_y [expr {$gate_y + $tallest + 0.9}]
+    set gate_track_y [expr {$tap_y + 0.6}]
+    set gate_y [expr {max($gate_track_y + ($levels(gate) - 1) * $track_pitch, $tap_y + $clearance)}]
+
+    # Wide devices carry their source and drain tracks over the channel,
+    # inside the span of their own contact columns.
+    set over_y [expr {$gate_y + $lowest + 0.2}]
+    set over_top [expr {$over_y + ($levels(side) - 1) * $track_pitch}]
+    if {$over_top <= $gate_y + $shortest - 0.2} {
+        set side_track_y $over_y
+        set row_top [expr {$gate_y + $tallest + 0.6}]
+    } else {
+        set side_track_y [expr {$gate_y + $tallest + 0.5}]
+        set row_top [expr {$side_track_y + ($levels(side) - 1) * $track_pitch + 0.6}]
+    }
     set base(gate) $gate_track_y
     set base(side) $side_track_y
 
@@ -619,16 +748,28 @@ foreach entry $floorplan {
         }
     }
 
-    set runs $row_runs($index)
-    foreach run $runs k [lsearch -all $runs *] {
-        lassign $run run_body left right
-        lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] [expr {[llength $runs] == 1}]]
-        if {$k > 0} { lappend stripes [list $block [expr {$left - ($stripe_gap - $slot_gap) / 2}]] }
+    foreach tie $row_ties($index) {
+        lassign $tie left right from to
+        set low [expr {$from eq "tap" ? $tap_y - 0.175 : $gate_y + $from}]
+        paint_box metal1 $left $low $right [expr {$gate_y + $to}]
     }
 
-    set row_right [expr {$row_left($index) + $row_width($block,$r)}]
-    lappend wells [list $well $body $block $row_left($index) $row_right [expr {$tap_y - 0.3}] [expr {$gate_y + $tallest}]]
-    set y [expr {$side_track_y + ($levels(side) - 1) * $track_pitch + 0.6}]
+    set runs $row_runs($index)
+    set previous_block ""
+    foreach run $runs {
+        lassign $run run_body left right - well block
+        lappend taps [list $well $run_body $tap_y [expr {$left + 0.1}] [expr {$right - 0.1}] [expr {[llength $runs] == 1}]]
+        if {$block eq $previous_block} { lappend stripes [list $block [expr {$left - ($stripe_gap - $slot_gap) / 2}]] }
+        set previous_block $block
+    }
+
+    foreach segment $row_segments($index) {
+        lassign $segment block well left right
+        lappend wells [list $well [lindex $block_well($block) 1] $block $left $right [expr {$tap_y - 0.3}] [expr {$gate_y + $tallest}]]
+    }
+    puts [format "band %-20s y %7.2f  height %6.2f  gate tracks %2d  side tracks %2d" $band $y [expr {$row_top - $y}] $levels(gate) $levels(side)]
+    set y $row_top
+    set well_top [expr {$gate_y + $tallest}]
     incr index
 }
 
@@ -738,6 +879,28 @@ foreach net $ports {
     label $net c metal3
     port make $index
 }
+
+# Size report
+select top cell
+lassign [box values] left bottom right top
+set core_width [expr {($right - $left) * 0.005}]
+set core_height [expr {($top - $bottom) * 0.005}]
+foreach {unit generator w l} $unit_types { set unit_area($unit) [expr {$w * $l}] }
+set gate_area 0
+set dummy_area 0
+foreach band $floorplan {
+    foreach {block r} $band {
+        foreach slot $block_rows($block,$r) {
+            if {[lindex $slot 5] eq "dummy"} {
+                set dummy_area [expr {$dummy_area + $unit_area([lindex $slot 0])}]
+            } else {
+                set gate_area [expr {$gate_area + $unit_area([lindex $slot 0])}]
+            }
+        }
+    }
+}
+puts [format "Bounding box %.2f by %.2f um, %.0f um2" $core_width $core_height [expr {$core_width * $core_height}]]
+puts [format "Gate area %.0f um2, dummies %.0f um2" $gate_area $dummy_area]
 
 save culvet_core
 gds write ../gds/culvet_core.gds

@@ -9,8 +9,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/gds/culvet_core.gds
 
+# Magic exits 0 after an error in its script, so the old GDS goes first.
 build/gds/culvet_core.gds: layout/culvet_core.tcl layout/layout.mk
 	@mkdir -p build/gds build/layout
+	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/culvet_core.tcl > build/layout/culvet_core.log 2>&1 \
 	    || { tail -n 20 build/layout/culvet_core.log; exit 1; }
 	@test -s $@

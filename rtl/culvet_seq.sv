@@ -3,13 +3,16 @@
 // Wake-up sequencer of the Culvet reference, supplied from VCCD.
 // After PD falls it waits for its own reset synchroniser, then runs the kick,
 // boost and tail phases for a fixed number of CLK periods and raises vref_rdy
-// from a flip-flop. A dropout of loop_ok or a new trim code sends it back to
+// from a flip-flop. The lowest TRIM1 codes, where the loop current is least,
+// get a longer boost. A dropout of loop_ok or a new trim code sends it back to
 // the kick phase, and the trim codes reach the analog only on the edge that
 // starts a kick.
 module culvet_seq #(
     parameter int KICK_CYCLES  = 3,
     parameter int BOOST_CYCLES = 8,
-    parameter int TAIL_CYCLES  = 1
+    parameter int TAIL_CYCLES  = 1,
+    parameter int SLOW_BOOST_CYCLES = 10,
+    parameter int SLOW_TRIM1_CODES  = 3
 ) (
     input  logic       pd,
     input  logic       clk,
@@ -25,17 +28,19 @@ module culvet_seq #(
 
     // KICK needs two periods. A pending request is cleared on the first edge
     // in KICK, and only from the second edge on does it mean a new dropout.
-    if (KICK_CYCLES < 2 || BOOST_CYCLES < 1 || TAIL_CYCLES < 1) begin : bad_cycles
-        $error("culvet_seq needs KICK_CYCLES >= 2, BOOST_CYCLES >= 1, TAIL_CYCLES >= 1");
+    if (KICK_CYCLES < 2 || BOOST_CYCLES < 1 || TAIL_CYCLES < 1
+        || SLOW_BOOST_CYCLES < BOOST_CYCLES || SLOW_TRIM1_CODES < 0 || SLOW_TRIM1_CODES > 16) begin : bad_cycles
+        $error("culvet_seq needs KICK_CYCLES >= 2, TAIL_CYCLES >= 1, 1 <= BOOST_CYCLES <= SLOW_BOOST_CYCLES, SLOW_TRIM1_CODES 0 to 16");
     end
 
     localparam logic [3:0] TRIM_DEFAULT = 4'b1000;
-    localparam int LONGEST = (KICK_CYCLES > BOOST_CYCLES)
+    localparam int LONGEST = (KICK_CYCLES > SLOW_BOOST_CYCLES)
         ? ((KICK_CYCLES > TAIL_CYCLES) ? KICK_CYCLES : TAIL_CYCLES)
-        : ((BOOST_CYCLES > TAIL_CYCLES) ? BOOST_CYCLES : TAIL_CYCLES);
+        : ((SLOW_BOOST_CYCLES > TAIL_CYCLES) ? SLOW_BOOST_CYCLES : TAIL_CYCLES);
     localparam int COUNT_WIDTH = (LONGEST > 2) ? $clog2(LONGEST) : 1;
     localparam logic [COUNT_WIDTH-1:0] KICK_LAST  = COUNT_WIDTH'(KICK_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] BOOST_LAST = COUNT_WIDTH'(BOOST_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] SLOW_BOOST_LAST = COUNT_WIDTH'(SLOW_BOOST_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] TAIL_LAST  = COUNT_WIDTH'(TAIL_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] COUNT_LAST = COUNT_WIDTH'(LONGEST - 1);
 
@@ -63,6 +68,7 @@ module culvet_seq #(
 
     logic running, loop_up, code_steady, code_change, restart, kick_start, phase_done;
     logic loop_down;
+    logic [COUNT_WIDTH-1:0] boost_last;
 
     // Reset release and loop_ok synchronisers
     always_ff @(posedge clk or posedge pd) begin
@@ -112,11 +118,14 @@ module culvet_seq #(
 
     assign restart = restart_request || code_change;
 
+    // Boost length of the loaded code
+    assign boost_last = ({1'b0, trim1_q} < 5'(SLOW_TRIM1_CODES)) ? SLOW_BOOST_LAST : BOOST_LAST;
+
     // Phase sequence
     always_comb begin
         case (phase)
             KICK:    phase_done = (count >= KICK_LAST) && loop_up && !restart_request;
-            BOOST:   phase_done = (count >= BOOST_LAST);
+            BOOST:   phase_done = (count >= boost_last);
             TAIL:    phase_done = (count >= TAIL_LAST);
             default: phase_done = 1'b0;
         endcase

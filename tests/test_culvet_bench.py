@@ -224,6 +224,26 @@ def test_check_running_rejects_wrong_state(current, vref1, message):
         bench.check_running(current, vref1, 0.1e-9, "sweep")
 
 
+def test_check_running_passes_live_vref2():
+    bench.check_running([3e-9, 280e-9], [0.25, 0.29], 0.1e-9, "sweep", vref2=[0.45, 0.649],
+                        most_current=bench.MOST_CORE_CURRENT)
+
+
+def test_check_running_rejects_dead_vref2():
+    with pytest.raises(BenchError, match="dead"):
+        bench.check_running([3e-9, 0.2e-9], [0.25, 0.21], 0.1e-9, "sweep", vref2=[0.5, 0.05])
+
+
+# The kick-latched state seen at ss, 0 C, 1.95 V: VREF1 inside its window
+@pytest.mark.parametrize("current, vref2, most_current", [
+    ([20e-9, 20e-9], [0.55, 0.883], None),
+    ([20e-9, 776e-9], [0.55, 0.6], bench.MOST_CORE_CURRENT),
+])
+def test_check_running_rejects_latched_kick(current, vref2, most_current):
+    with pytest.raises(BenchError, match="latched"):
+        bench.check_running(current, [0.28, 0.333], 0.1e-9, "sweep", vref2=vref2, most_current=most_current)
+
+
 # Trim search
 
 @pytest.mark.parametrize("best, sign", [(3, 1), (3, -1), (12, 1), (12, -1)])
@@ -305,6 +325,7 @@ def test_offset_sign_and_size():
 FINAL1, FINAL2 = 0.28, 0.58
 PD_FALL = 20 * US
 BOOST = 162.5 * US
+LOOP_OK = 61 * US
 READY = 437 * US
 EDGE = 20e-9
 
@@ -329,12 +350,18 @@ def wakeup_record(tau1, tau2, ready_pulses):
         "v(vref2)": np.where(running, FINAL2 * (1 - 0.5 * np.exp(-after / tau2)), 0.0),
         "v(vref_rdy)": sum((pulse(t, *times) for times in ready_pulses), np.zeros_like(t)),
         "v(ben)": pulse(t, BOOST, 315 * US),
+        "v(loop_ok)": pulse(t, LOOP_OK),
     }
 
 
 def settle_after_pd(tau):
     """Time after PD at which 0.5 exp(-t / tau) falls to 1 %."""
     return tau * math.log(50)
+
+
+def test_wakeup_loop_ok_time():
+    figures = bench.wakeup_figures(wakeup_record(50 * US, 40 * US, [(READY,)]), FINAL1, FINAL2, VCCD)
+    assert figures["loop_ok_us"] == pytest.approx((LOOP_OK - PD_FALL) / US, abs=0.01)
 
 
 @pytest.mark.parametrize("tau1, tau2", [(50 * US, 40 * US), (40 * US, 50 * US)])

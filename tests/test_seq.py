@@ -11,7 +11,7 @@ RTL = ROOT / "rtl" / "culvet_seq.sv"
 BENCH = ROOT / "tests" / "cases" / "seq_tb.sv"
 
 END_LINE = re.compile(
-    r"^END seq_tb KICK=(\d+) BOOST=(\d+) TAIL=(\d+) checks=(\d+) failures=(\d+)$",
+    r"^END seq_tb KICK=(\d+) BOOST=(\d+) TAIL=(\d+) SLOW_BOOST=(\d+) SLOW_CODES=(\d+) checks=(\d+) failures=(\d+)$",
     re.MULTILINE,
 )
 
@@ -24,13 +24,14 @@ def compile_sources(output, top, sources, overrides=()):
 
 
 @pytest.mark.parametrize(
-    "kick, boost, tail",
-    [(3, 8, 1), (2, 6, 4), (3, 1, 2), (2, 2, 1)],
+    "kick, boost, tail, slow_boost, slow_codes",
+    [(3, 8, 1, 10, 3), (2, 6, 4, 6, 0), (3, 1, 2, 4, 16), (2, 2, 1, 3, 1)],
     ids=["default", "first-split", "short-boost", "short-tail"],
 )
-def test_directed_bench(tmp_path, kick, boost, tail):
+def test_directed_bench(tmp_path, kick, boost, tail, slow_boost, slow_codes):
     image = tmp_path / "seq_tb.vvp"
-    overrides = [("KICK_CYCLES", kick), ("BOOST_CYCLES", boost), ("TAIL_CYCLES", tail)]
+    overrides = [("KICK_CYCLES", kick), ("BOOST_CYCLES", boost), ("TAIL_CYCLES", tail),
+                 ("SLOW_BOOST_CYCLES", slow_boost), ("SLOW_TRIM1_CODES", slow_codes)]
     built = compile_sources(image, "seq_tb", [RTL, BENCH], overrides)
     assert built.returncode == 0, built.stdout + built.stderr
 
@@ -44,9 +45,9 @@ def test_directed_bench(tmp_path, kick, boost, tail):
     # The bench must reach its last line with the parameters we asked for.
     end = END_LINE.search(output)
     assert end, "bench did not reach its end:\n" + output[-2000:]
-    assert tuple(int(value) for value in end.groups()[:3]) == (kick, boost, tail)
-    assert int(end.group(5)) == 0
-    assert int(end.group(4)) > 500
+    assert tuple(int(value) for value in end.groups()[:5]) == (kick, boost, tail, slow_boost, slow_codes)
+    assert int(end.group(7)) == 0
+    assert int(end.group(6)) > 500
 
 
 def test_cosim_wrapper_builds(tmp_path):

@@ -32,7 +32,21 @@ SEARCH_ORDER = sorted(CODES, key=lambda code: (abs(code - DEFAULT_CODE), code))
 LEAST_VREF1 = 0.15
 MOST_VREF1 = 0.45
 SWEEP_LEAST_CURRENT = 0.1e-9
-POINT_LEAST_CURRENT = 1e-9
+
+# The live loop draws 0.76 nA at ss, 0 C with codes 0/0.
+POINT_LEAST_CURRENT = 0.3e-9
+
+# A DC state with the kick latched on keeps VREF1 inside its window but lifts
+# VREF2 to 0.62 to 0.96 V and the supply to 0.26 to 1.8 uA. The live loop
+# stays below 0.65 V and 0.29 uA at every corner and code (ff, 70 C, 1.95 V,
+# codes 15/15 is the top), so both ceilings sit just above it. The current
+# ceiling holds for the core alone, not with the 32x replica joined.
+MOST_VREF2 = 0.70
+
+# A dead state with VREF2 near 0.05 V and VREF1 at 0.21 V was seen in sizings
+# with L = 2 um diodes. The live VREF2 is 0.42 V at the lowest, ss, 0 C, 0/0.
+LEAST_VREF2 = 0.3
+MOST_CORE_CURRENT = 0.4e-6
 
 TRIM_PINS = {array: [f"t{array}_{bit}" for bit in range(4)] for array in (1, 2)}
 TRIM_LEVELS = [f"v({pin})" for array in (1, 2) for pin in TRIM_PINS[array]]
@@ -94,6 +108,14 @@ def codes_from_environment(default, environment=os.environ):
             code_bits(code)
         codes.append(int(code))
     return tuple(codes)
+
+
+def fixed_codes(environment=os.environ):
+    """True when the run sets both trim codes, False when it sets neither."""
+    given = [bool(environment.get(f"SIGNOFF_TRIM{array}", "")) for array in (1, 2)]
+    if any(given) and not all(given):
+        raise BenchError("the run sets one trim code only")
+    return all(given)
 
 
 # Deck text
@@ -320,8 +342,12 @@ def trim_code(columns, array, vccd):
     return int(codes[0])
 
 
-def check_running(current, vref1, least_current, where):
-    """Fail unless every point sits at the working operating point of the loop."""
+def check_running(current, vref1, least_current, where, vref2=None, most_current=None):
+    """Fail unless every point sits at the working operating point of the loop.
+
+    VREF2, where given, is held below MOST_VREF2, and the supply current below
+    most_current, where given (MOST_CORE_CURRENT with the replica off).
+    """
     current = np.atleast_1d(np.asarray(current, dtype=float))
     vref1 = np.atleast_1d(np.asarray(vref1, dtype=float))
     if np.any(current <= least_current) or np.any(vref1 <= LEAST_VREF1):
@@ -330,6 +356,16 @@ def check_running(current, vref1, least_current, where):
     if np.any(vref1 >= MOST_VREF1):
         raise BenchError(f"{where}: the loop is in its high-current state (VREF1 up to "
                          f"{vref1.max() * 1e3:.1f} mV, supply current up to {current.max() * 1e6:.3g} uA)")
+    if vref2 is not None:
+        vref2 = np.atleast_1d(np.asarray(vref2, dtype=float))
+        if np.any(vref2 <= LEAST_VREF2):
+            raise BenchError(f"{where}: VREF2 is dead (down to {vref2.min() * 1e3:.1f} mV, "
+                             f"VREF1 down to {vref1.min() * 1e3:.1f} mV)")
+        if np.any(vref2 >= MOST_VREF2):
+            raise BenchError(f"{where}: the kick is latched on (VREF2 up to {vref2.max() * 1e3:.1f} mV, "
+                             f"supply current up to {current.max() * 1e6:.3g} uA)")
+    if most_current is not None and np.any(current >= most_current):
+        raise BenchError(f"{where}: the kick is latched on (supply current up to {current.max() * 1e6:.3g} uA)")
 
 
 @dataclasses.dataclass
@@ -353,7 +389,8 @@ def read_search(folder, array, output, vccd, other_code):
             raise BenchError(f"{path}: TRIM{array} is {trim_code(columns, array, vccd)}, not {code}")
         if trim_code(columns, other, vccd) != other_code:
             raise BenchError(f"{path}: TRIM{other} is {trim_code(columns, other, vccd)}, not {other_code}")
-        check_running(-columns[SUPPLY_CURRENT], columns["v(vref1)"], SWEEP_LEAST_CURRENT, path.name)
+        check_running(-columns[SUPPLY_CURRENT], columns["v(vref1)"], SWEEP_LEAST_CURRENT, path.name,
+                      vref2=columns["v(vref2)"], most_current=MOST_CORE_CURRENT)
         try:
             figures[code] = box_tc_ppm(columns["temp-sweep"], columns[f"v({output})"])
         except ValueError as error:
@@ -377,7 +414,8 @@ def room_point(folder, vccd, codes):
     found = (trim_code(values, 1, vccd), trim_code(values, 2, vccd))
     if found != tuple(codes):
         raise BenchError(f"{path}: codes {found} are not {codes[0]} and {codes[1]}")
-    check_running(-values[SUPPLY_CURRENT], values["v(vref1)"], POINT_LEAST_CURRENT, path.name)
+    check_running(-values[SUPPLY_CURRENT], values["v(vref1)"], POINT_LEAST_CURRENT, path.name,
+                  vref2=values["v(vref2)"], most_current=MOST_CORE_CURRENT)
     return values
 
 
@@ -427,6 +465,7 @@ def wakeup_figures(columns, final1, final2, vccd):
         ready = first_rise(t, columns["v(vref_rdy)"], pd_fall, low, high)
         ready_edges = edges(t, columns["v(vref_rdy)"], pd_fall, low, high)
         boost = first_rise(t, columns["v(ben)"], pd_fall, low, high)
+        loop_ok = first_rise(t, columns["v(loop_ok)"], pd_fall, low, high)
     except ValueError as error:
         raise BenchError(str(error)) from None
 
@@ -435,6 +474,7 @@ def wakeup_figures(columns, final1, final2, vccd):
         "rdy_margin_us": (ready - max(settled)) * 1e6,
         "rdy_edges": len(ready_edges),
         "vref1_at_boost_pct": 100 * np.interp(boost, t, columns["v(vref1)"]) / final1,
+        "loop_ok_us": (loop_ok - pd_fall) * 1e6,
     }
 
 

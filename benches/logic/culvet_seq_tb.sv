@@ -17,6 +17,11 @@ module culvet_seq_tb;
     localparam int RERUN_EDGES   = KICK_PERIODS + BOOST_PERIODS + TAIL_PERIODS;
     localparam int READY_EDGE    = SYNC_PERIODS + RERUN_EDGES + 1;
 
+    // The lowest TRIM1 codes get a longer boost
+    localparam int SLOW_BOOST_PERIODS = 10;
+    localparam int SLOW_TRIM1_CODES   = 3;
+    localparam int SLOW_EXTRA         = SLOW_BOOST_PERIODS - BOOST_PERIODS;
+
     localparam realtime PERIOD = 30517.578;
     localparam realtime HALF   = PERIOD / 2;
     localparam realtime STOP   = 1ms;
@@ -46,6 +51,18 @@ module culvet_seq_tb;
         .vref2    (vref2),
         .vref_rdy (vref_rdy)
     );
+
+    function automatic int boost_periods(input logic [3:0] code);
+        return (int'(code) < SLOW_TRIM1_CODES) ? SLOW_BOOST_PERIODS : BOOST_PERIODS;
+    endfunction
+
+    function automatic int rerun_edges(input logic [3:0] code);
+        return RERUN_EDGES + boost_periods(code) - BOOST_PERIODS;
+    endfunction
+
+    function automatic int ready_edge(input logic [3:0] code);
+        return READY_EDGE + boost_periods(code) - BOOST_PERIODS;
+    endfunction
 
     // Case bookkeeping
     // Each case prints PASS or FAIL with its first failed check, so a case
@@ -145,7 +162,7 @@ module culvet_seq_tb;
                 check(dut.loop_ok === 1'b1, "VREF_RDY rose with loop_ok low");
                 check(is_settled(vref1, dut.vref1_final) && is_settled(vref2, dut.vref2_final),
                       {"VREF_RDY rose before both outputs were within 1 %: ", outputs_text()});
-                check(last_kick >= KICK_PERIODS && last_boost == BOOST_PERIODS
+                check(last_kick >= KICK_PERIODS && last_boost == boost_periods(dut.sequencer.trim1_q)
                       && tail_run == TAIL_PERIODS,
                       $sformatf("VREF_RDY rose after %0d kick, %0d boost and %0d tail periods",
                                 last_kick, last_boost, tail_run));
@@ -282,9 +299,9 @@ module culvet_seq_tb;
         int rise_at;
         power_down(where);
         power_up();
-        await_ready(pd_fall_edge, READY_EDGE + 5, where, rise_at);
-        check(rise_at == READY_EDGE || rise_at < 0,
-              $sformatf("%s: VREF_RDY rose on edge %0d after PD fell, not %0d", where, rise_at, READY_EDGE));
+        await_ready(pd_fall_edge, READY_EDGE + SLOW_EXTRA + 5, where, rise_at);
+        check(rise_at == ready_edge(trim1) || rise_at < 0,
+              $sformatf("%s: VREF_RDY rose on edge %0d after PD fell, not %0d", where, rise_at, ready_edge(trim1)));
     endtask
 
     // Brings a fresh wake-up into a phase and stops after a falling edge of CLK
@@ -446,8 +463,8 @@ module culvet_seq_tb;
                         loaded_codes.size() > 0 ? loaded_codes[0] : 8'hxx, {code1, code2}));
         check(fall_time == load_time, "VREF_RDY did not fall on the loading edge");
         rise_at = rise_edge - load_edge;
-        check(rise_at == RERUN_EDGES,
-              $sformatf("VREF_RDY rose on edge %0d after the code load, not %0d", rise_at, RERUN_EDGES));
+        check(rise_at == rerun_edges(code1),
+              $sformatf("VREF_RDY rose on edge %0d after the code load, not %0d", rise_at, rerun_edges(code1)));
         check(dut.vref1_final != old1 || dut.vref2_final != old2, "the new codes left both final values unchanged");
     endtask
 
@@ -493,6 +510,14 @@ module culvet_seq_tb;
         end_case(3);
     endtask
 
+    task automatic wake_at_codes(input logic [3:0] code1, input logic [3:0] code2);
+        begin_case($sformatf("wake_up_at_%0d_%0d", code1, code2));
+        {trim1, trim2} = {code1, code2};
+        wake_up("wake-up");
+        check({dut.sequencer.trim1_q, dut.sequencer.trim2_q} === {code1, code2}, "host codes not loaded");
+        end_case(1);
+    endtask
+
     initial begin
         if (!$value$plusargs("vdd=%f", vdd_nominal) || !$value$plusargs("temp=%f", temp))
             $fatal(1, "culvet_seq_tb: +vdd=VOLTS and +temp=CELSIUS are required");
@@ -531,6 +556,10 @@ module culvet_seq_tb;
         trim_after_ready();
         trim_twice_between_edges();
         trim_twice_across_edge();
+
+        // Both ends of the trim range, the first with the longer boost
+        wake_at_codes(4'd0, 4'd0);
+        wake_at_codes(4'd15, 4'd15);
 
         $display("logic_cases = %0d", cases_run);
         $display("logic_failures = %0d", cases_failed);

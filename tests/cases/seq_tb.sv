@@ -4,7 +4,9 @@
 module seq_tb #(
     parameter int KICK_CYCLES  = 3,
     parameter int BOOST_CYCLES = 8,
-    parameter int TAIL_CYCLES  = 1
+    parameter int TAIL_CYCLES  = 1,
+    parameter int SLOW_BOOST_CYCLES = 10,
+    parameter int SLOW_TRIM1_CODES  = 3
 );
 
     localparam realtime HALF = 15258.789;
@@ -28,7 +30,9 @@ module seq_tb #(
     culvet_seq #(
         .KICK_CYCLES  (KICK_CYCLES),
         .BOOST_CYCLES (BOOST_CYCLES),
-        .TAIL_CYCLES  (TAIL_CYCLES)
+        .TAIL_CYCLES  (TAIL_CYCLES),
+        .SLOW_BOOST_CYCLES (SLOW_BOOST_CYCLES),
+        .SLOW_TRIM1_CODES  (SLOW_TRIM1_CODES)
     ) dut (
         .pd         (pd),
         .clk        (clk),
@@ -107,7 +111,8 @@ module seq_tb #(
 
     // Wrapper against the direct instance
     generate
-        if (KICK_CYCLES == 3 && BOOST_CYCLES == 8 && TAIL_CYCLES == 1) begin : wrapper_check
+        if (KICK_CYCLES == 3 && BOOST_CYCLES == 8 && TAIL_CYCLES == 1
+            && SLOW_BOOST_CYCLES == 10 && SLOW_TRIM1_CODES == 3) begin : wrapper_check
             always @(negedge clk) begin
                 checks++;
                 if (cosim_out !== {vref_rdy, replica_en, boost_en, trim1_q, trim2_q})
@@ -132,6 +137,11 @@ module seq_tb #(
         #(HALF / 2);
     endtask
 
+    // Boost length of a loaded TRIM1 code
+    function automatic int boost_cycles(input logic [3:0] code);
+        return (int'(code) < SLOW_TRIM1_CODES) ? SLOW_BOOST_CYCLES : BOOST_CYCLES;
+    endfunction
+
     // Sequence follower
     // Starts right after the edge that entered KICK and checks every edge up
     // to READY. kick_periods is the number of edges spent in KICK.
@@ -143,7 +153,7 @@ module seq_tb #(
         end
         tick();
         expect_phase(BOOST, {where, " boost start"});
-        for (int i = 1; i < BOOST_CYCLES; i++) begin
+        for (int i = 1; i < boost_cycles(trim1_q); i++) begin
             tick();
             expect_phase(BOOST, $sformatf("%s boost edge %0d", where, i));
         end
@@ -191,7 +201,7 @@ module seq_tb #(
         expect_phase(BOOST, {where, " boost"});
         if (phase == BOOST)
             return;
-        tick(BOOST_CYCLES);
+        tick(boost_cycles(trim1_q));
         expect_phase(TAIL, {where, " tail"});
     endtask
 
@@ -433,8 +443,18 @@ module seq_tb #(
         expect_codes(4'd12, 4'd7, "codes moving at wake-up, codes taken");
         follow_sequence(KICK_CYCLES, "codes moving at wake-up, restarted kick");
 
-        $display("END seq_tb KICK=%0d BOOST=%0d TAIL=%0d checks=%0d failures=%0d",
-                 KICK_CYCLES, BOOST_CYCLES, TAIL_CYCLES, checks, failures);
+        // Longer boost at the lowest TRIM1 codes, and the first code past them
+        test_name = "slow codes";
+        for (int code = 0; code <= SLOW_TRIM1_CODES && code < 16; code++) begin
+            trim1 = 4'(code);
+            wake_up($sformatf("slow codes, TRIM1 %0d", code));
+            checks++;
+            if (boost_cycles(trim1_q) != ((code < SLOW_TRIM1_CODES) ? SLOW_BOOST_CYCLES : BOOST_CYCLES))
+                fail($sformatf("slow codes, TRIM1 %0d loaded as %0d", code, trim1_q));
+        end
+
+        $display("END seq_tb KICK=%0d BOOST=%0d TAIL=%0d SLOW_BOOST=%0d SLOW_CODES=%0d checks=%0d failures=%0d",
+                 KICK_CYCLES, BOOST_CYCLES, TAIL_CYCLES, SLOW_BOOST_CYCLES, SLOW_TRIM1_CODES, checks, failures);
         $finish;
     end
 

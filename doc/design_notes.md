@@ -38,6 +38,8 @@ The replica's 16 kick gates hung on the sense node K and held the arming edge to
 
 A DC run at tt and 0 C found the kick latched on and the loop at 643 nA, because the latch copy took its source from VDD while the mirror sat below a current-limiting header. The copy now takes its source from the mirror's own rail (VM), and the header (XMHC) caps the loop current, so DC runs from a high-current start converge to the normal point at all three corners.
 
+The faster core brought the state back at ss, 0 C, 1.95 V with codes 0/0: KB low, VREF1 0.333 V, VREF2 0.883 V and 776 nA, found by sweeping a source forced on the kick node K. VREF1 sits inside the benches' window there, so no operating-point check caught it. The checks now also hold VREF2 below 0.70 V and the core's supply below 0.4 uA, because with the kick forced on VREF2 runs from 0.62 to 0.96 V and the supply from 0.26 to 1.8 uA, while the live loop stays below 0.65 V and 0.29 uA (ff, 70 C, 1.95 V, codes 15/15). With the release rebuilt (below) the same sweeps find only the normal point, and a transient started from the old latched state leaves it within 7 us.
+
 ## VREF2 sat 14 mV low at ss_cold while the replica was off
 
 The PMOS of each join switch had its n-well on the switched rail VDDR, which floats to ground when the replica is off. The drain junction to VREF2 was then forward-biased and drained part of the VREF2 branch current. The join switches now have their n-well on VDD.
@@ -118,15 +120,19 @@ With the phase split of 3 kick, 8 boost and 1 tail periods, one of the 10 fixed-
 
 A shorter boost leaves the joined loop mid-swing, and a shorter kick joins a replica that has not settled, so the sequencer keeps 3, 8 and 1. A sixteenth period would fit the 500 us budget only with 12 us to spare at the worst clock phase. The row stays open until the core-to-replica offset is smaller, which needs more gate area in both or a tail that is not limited by the core's slow mode.
 
-## The canary does not trip in a VDD dip at ss_cold (open)
+## The canary did not trip in a VDD dip at ss_cold
 
 The macro bench dips VDD from 1.5 to 0.9 V for 20 us after the trim step, and at ss_cold VREF_RDY stays high while VREF1 and VREF2 move by 1.06 % and 1.22 %. Part of that is the wake-up after the trim step, which is still settling at ss_cold when the dip comes. A scratch deck on the macro's netlist of commit a396b7f (core extracted, codes 8/8, starting from the DC point, no sequencer) shows the rest: the outputs move by 1.00 % and 1.16 %, and the canary's Z node never rises during the dip. With VDD at 0.9 V the mirror gate G falls from 0.88 to 0.35 V and the M5 branch runs out of headroom, so IA collapses, and with it the pull-up of Z (XMCP, IA/8 from the same mirror). The canary's own pull-down (XMCM) keeps sinking for about 100 us, because its gate node H1 carries the gates of two 4/4 devices and discharges only through the canary's falling current. Z only rises after VDD returns, and then not above 0.2 V.
 
 We tried the canary diodes and XMCM at 1/1 instead of 4/4, which cuts the H1 capacitance by 16. H1 then falls faster, but the starved pull-up still leaves Z near ground during the dip, and the shorter diodes raise the trip (H3 rises from 1.16 to 1.29 V at ss_cold), which would make the open row at ff, 70 C, 1.5 V worse. Not adopted. A canary that trips here needs a pull-up of Z that does not come from the loop current, at a cost in supply current that has not been budgeted.
 
-## VREF_RDY never rose at ff, 70 C, VDD 1.5 V (open)
+With the faster core the canary was rebuilt. A capacitor from VDD to H1 (XCH) alone was not enough, because once XMCM turns off in the dip only the IA/32 pull-up is left, about 12 pA at ss_cold. The canary therefore has a stored-supply dip detector: node M holds the pre-dip supply on a 25 um2 MIM capacitor through a low-threshold diode (XMDC), and a low-threshold PMOS (XMD, 0.42/2) dumps that charge into Z once VDD falls about 0.6 V below M. A standard-threshold diode let M sit 0.25 V below VDD at ss_cold because of XMD's leakage, and a low-threshold XMD at W/L 1 leaked 2.1 nA at ff_hot and tripped statically at 1.95 V, hence the 0.42/2 device and a power-down switch (XMDS) in series. In a scratch run from the live point at ss_cold, loop_ok falls 1.4 us after VDD reaches 0.9 V (11.4 us after the 10 us fall begins), and the macro bench's dip row is met at all three corners on the schematic.
 
-At the codes that draw most the loop carries about 270 nA, the mirror header drops 134 mV, and the headroom canary's three diodes need 1.35 V of the remaining 1.366 V, so loop_ok stays low. Canary diodes of W/L 3 (6/2) move the trip there to 1.39 V but also to 1.05 V at tt, where a 20 us dip to 0.9 V then leaves VREF_RDY high while VREF2 drops 1.5 %. Two diodes of 0.42/20 give 1.38 V and 1.0 V with the same result. The trip follows the loop current, so any diode sizing that frees 1.5 V at ff with 15/15 lowers it at tt as well. The canary is unchanged, and the project row rdy_at_low_vdd_hot stays open.
+## VREF_RDY never rose at ff, 70 C, VDD 1.5 V
+
+At the codes that draw most the loop carries about 270 nA, the mirror header drops 134 mV, and the headroom canary's three diodes need 1.35 V of the remaining 1.366 V, so loop_ok stays low. Canary diodes of W/L 3 (6/2) move the trip there to 1.39 V but also to 1.05 V at tt, where a 20 us dip to 0.9 V then leaves VREF_RDY high while VREF2 drops 1.5 %. Two diodes of 0.42/20 give 1.38 V and 1.0 V with the same result. The trip follows the loop current, so any diode sizing that frees 1.5 V at ff with 15/15 lowers it at tt as well. The canary was left unchanged then, and the project row rdy_at_low_vdd_hot stayed open.
+
+The dip detector above took over the fast trip, so the canary's own mirror could shrink. XMCA now copies IA/16 (was IA/4) and XMCP IA/32 (was IA/8), which lowers the static trip to 1.33 V at ff_hot with 15/15 and cuts the canary's current at tt with 15/15 from 2.46 to 0.62 nA. The idle bench at ff_hot and 1.5 V gives VREF_RDY at 467.8 us on the schematic. During the kick the canary sees kick-level currents and held loop_ok low for 16 to 38 us after the kick released, so Z is now held low while the kick runs (XMZK, and XMCPS in series with the pull-up).
 
 ## loop_ok leaked from VCCD when VDD sat below it
 
@@ -142,6 +148,14 @@ Once drawn, the core and the level shifters inside it lost their estimated wire 
 
 
 The first drawn core ran the VB trunk over the PMOS mirror's VDD n-well and beside G, giving 41.7 fF from VB to VDD and 21 fF from G to VB in the extracted netlist. VB is a nanoampere node inside the loop, so the VREF1 supply rejection at 1 kHz fell from 56 dB on the schematic to 36.7 dB, and a 20 us dip to 0.9 V at ss_cold moved both outputs by 2.5 %. Each mirror row now has its own n-well, and the tracks are ordered with VSS shields between the supply-following nets and VB and the outputs. VB to VDD is now 2.3 fF and G to VB 1.8 fF, the supply rejection is 43.6 dB, and the dip at ss_cold moves the outputs by 1.06 % and 1.22 %, still just past the 1 % of the project's dip row, which is listed as open.
+
+## The live loop failed its own operating-point check at ss_cold
+
+The wakeup bench at ss, 0 C with codes 0/0 rejected its DC point as the zero-current state, although VREF1 was 234 mV. The faster core draws only 0.76 nA in all there, below the 1 nA floor that the point checks used. The floor is now 0.3 nA, still far above the leakage of the zero state, and VREF1 stays the main test.
+
+## Magic kept a stale GDS after a script error
+
+Magic exits with status 0 after a Tcl error inside its script, so when the redrawn layout script failed on a name clash, make kept the old GDS and DRC and LVS ran on it. The layout rule now deletes the GDS before Magic runs, so a failed script leaves no file and the build stops.
 
 ## Margins
 
@@ -190,3 +204,53 @@ The first model bench swept the canary trip with a DC supply sweep in 20 mV step
 ### Temperature sweeps at 1.5 V were 20 to 50 times slower at ss_cold
 
 At ss_cold the temperature sweeps of the extracted macro at the corner supply of 1.5 V took 25 to 50 s each, against about 1.2 s at 1.8 V, and one fell back to a transient operating point. The model bench now sweeps temperature at 1.8 V, as the TC searches do, and takes the supply dependence from the line points.
+
+<!-- generated by `make sizing` (scripts/sizing.py): begin -->
+## Core sizing sweep
+
+Figures from `make sizing` (scripts/sizing.py, candidates in scripts/sizing.toml) on commit 3a9d7bb, where a candidate based on the tree takes the working tree's cells of that run. Each candidate is a copy of the core and its replica (32 times the core, group by group) run with `signoff sim signoff/culvet.toml BENCH --schematic` on the schematic. TC and the best codes come from the tc bench (box method, 0 to 70 C, 1.8 V), and VREF1 and VREF2 from its 27 C point at tt. The VB figures come from a scratch deck of the macro at ss, 0 C, VDD 1.5 V (operating point, then a 100 kHz current into VB or G), at ss_cold's best codes and at TRIM1 code 0 with TRIM2 at its best code. I_stack is the current of M2 into VB, C_VB and C_G are the imaginary part of the admittance over 2 pi f, and tau_VB = C_VB n VT / I_stack with n = 1.5 and VT at 0 C (23.5 mV). tau_G is C_G n VT / IA alike, with IA the current of M1. The supply current is the idle bench's at tt, 1.8 V, 27 C, codes 15/15. The spread is sigma/mean over the spread bench's 10 fixed-seed mismatch samples at tt, codes 8/8. The gate area sums W L m over the kit devices of culvet_core. The last column holds the TC rows (at most 150 ppm/C, both outputs, every corner) and the supply row (at most 25 nA).
+
+| Candidate | Sizing | VREF1 / VREF2 at tt (mV) | Best codes tt / ss_cold / ff_hot | VREF1 TC tt / ss_cold / ff_hot (ppm/C) | VREF2 TC tt / ss_cold / ff_hot (ppm/C) | I_stack, best / code 0 (pA) | C_VB, best / code 0 (pF) | tau_VB, best / code 0 (us) | C_G (pF) / tau_G (us), best codes | Supply, 15/15 (nA) | Sigma/mean VREF1 / VREF2 (%) | Gate area (um2) | TC rows, supply row | Wrong DC states |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first | first core: M2 8 units against M1's 32, M5 and M5C 3/1 m=12, M6 6.2/20 m=2, M4 0.42/8 on a base of 16 with segments 2/4/8/16, M7 3/1 m=6 | 271.9 / 547.9 | 5/9 / 9/8 / 3/9 | 31 / 30 / 73 | 20 / 31 / 61 | 125 / 47 | 0.93 / 0.91 | 262 / 679 | 0.39 / 28 | 19.7 | 0.43 / 0.56 | 959 | met, met | none |
+| plan | M2 48 units against M1's 32, M5 and M5C 7.4/1 m=6, M6 8.8/14 m=2, M4 0.42/8 on a base of 24 with segments 1/2/4/8, M7 7.4/1 m=3 | 269.1 / 538.0 | 7/8 / 8/8 / 13/8 | 122 / 73 / 48 | 122 / 71 / 47 | 582 / 367 | 0.93 / 0.92 | 56 / 88 | 0.55 / 51 | 23.6 | 0.40 / 0.58 | 1037 | met, met | none |
+| mirror | plan with the mirror unit at 2/4 (M1, M2, M3 and the TRIM2 segments) and M7A/M7B at 14.8/2 | 269.0 / 516.8 | 7/15 / n/a/n/a / 14/15 | 125 / n/a / 48 | 306 / n/a / 201 | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | 26.6 | 0.33 / 0.41 | 1788 | n/a, missed | 4 (see below) |
+| sink | plan with M5 at 14.8/2 m=6 and M7A/M7B at 14.8/2 | 280.9 / 561.1 | 5/8 / 3/8 / 2/9 | 99 / 140 / 96 | 104 / 138 / 83 | 1217 / 985 | 0.96 / 0.95 | 28 / 34 | 0.55 / 24 | 67.7 | 0.35 / 0.42 | 1304 | met, missed | 3 (see below) |
+| stack | plan with M6 at 12.3/14 m=2 and M4 on a base of 38 with segments 2/4/8/16, 1.4 and 1.7 times the area at the same balance | 261.6 / 522.9 | 3/8 / 6/9 / 8/8 | 102 / 50 / 89 | 101 / 45 / 89 | 590 / 390 | 1.35 / 1.34 | 81 / 121 | 0.55 / 50 | 28.4 | 0.35 / 0.58 | 1331 | met, missed | 1 (see below) |
+| combo | stack, sink and mirror together | 271.8 / 543.1 | 1/8 / 0/9 / n/a/n/a | 135 / 115 / n/a | 141 / 101 / n/a | latched / latched | latched / latched | latched / latched | latched | 92.5 | 0.25 / 0.27 | 2215 | n/a, missed | 6 (see below) |
+| wide | stack with M4 on a base of 25, so that code 15 sits as far above the best code at tt as in the plan | 263.1 / 526.0 | 10/8 / 13/8 / 14/8 | 101 / 41 / 88 | 101 / 41 / 89 | 608 / 219 | 1.27 / 1.24 | 74 / 201 | 0.54 / 47 | 17.4 | 0.37 / 0.61 | 1287 | met, met | none |
+| wide_m7 | wide with M7A/M7B at 7.4/2 m=3, twice the area at twice the density | 263.2 / 544.1 | 10/11 / 13/11 / 14/11 | 100 / 41 / 88 | 82 / 31 / 76 | 612 / 220 | 1.27 / 1.24 | 73 / 200 | 0.54 / 47 | 17.5 | 0.37 / 0.57 | 1331 | met, met | none |
+| wide_mirror | wide with the mirror unit at 2/4 (M1, M2, M3 and the TRIM2 segments) | 263.2 / 526.2 | 10/8 / n/a/n/a / 14/8 | 100 / n/a / 89 | 99 / n/a / 91 | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | 18.1 | 0.30 / 0.44 | 1905 | n/a, met | 1 (see below) |
+| wide_mirror_m7 | wide_mirror with M7A/M7B at 7.4/2 m=3 | n/a / n/a | n/a/n/a / n/a/n/a / n/a/n/a | n/a / n/a / n/a | n/a / n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | 18.2 | 0.30 / 0.41 | 1949 | n/a, met | 3 (see below) |
+| full | wide_mirror_m7 with M5 at 7.4/2 m=6, twice the area at half the W/L, which holds IA against the lower threshold at L = 2 | 255.2 / 510.5 | 8/8 / 12/8 / 10/8 | 94 / 38 / 125 | 94 / 36 / 124 | 516 / 204 | 1.29 / 1.27 | 88 / 219 | 1.65 / 171 | 16.1 | 0.30 / 0.37 | 1994 | met, met | none |
+
+DC runs that left the live operating point (kick-latched: VREF2 above 0.7 V, with 0.3 to 1 uA of supply current; dead: under 0.1 nA, or VREF2 below 0.3 V). A latched sweep point spoils that code's TC, and a latched probe point gives no VB figures.
+
+- mirror: tc_ss_cold: the trim search fell back to a transient operating point, no figures; tc_tt sweeps: dead in TRIM2 codes 0, 1; tc_ss_cold sweeps: dead in TRIM2 code 3, latched in TRIM1 codes 6, 7, 12, latched in TRIM2 codes 0, 5, 12; tc_ff_hot sweeps: dead in TRIM2 code 0
+- sink: tc_tt sweeps: dead in TRIM2 codes 0, 1; tc_ss_cold sweeps: dead in TRIM2 codes 0, 1; tc_ff_hot sweeps: dead in TRIM2 codes 0, 1, latched in TRIM1 codes 14, 15
+- stack: tc_ss_cold sweeps: latched in TRIM1 code 0
+- combo: tc_ff_hot: stopped before the end, no figures; tc_tt sweeps: dead in TRIM2 codes 0, 1; tc_ss_cold sweeps: dead in TRIM2 codes 0, 1, latched in TRIM1 codes 1, 6, 8, 9, 10, 11, 12, latched in TRIM2 code 12; tc_ff_hot sweeps: latched in TRIM1 code 15; VB probe at best codes: latched (VREF2 817 mV, 308 nA); VB probe at TRIM1 code 0: latched (VREF2 817 mV, 308 nA)
+- wide_mirror: tc_ss_cold: the trim search fell back to a transient operating point, no figures
+- wide_mirror_m7: tc_ff_hot: stopped before the end, no figures; tc_ss_cold: stopped before the end, no figures; tc_tt: stopped before the end, no figures
+<!-- generated by `make sizing` (scripts/sizing.py): end -->
+
+## The chosen sizing
+
+We build "plan". It is the only candidate that keeps the VB time constant at ss_cold near 56 us at the best code and under the 90 us budget at code 0 (88 us), and it meets every TC and supply row of the specification on the schematic, with a TC floor of 122 ppm/C at typical (19 % margin) and 23.6 nA at 15/15 before the smaller canary (21.8 nA after it). "wide" gives the better TC (101 ppm/C at typical) and supply (17.4 nA), but 74 us at the best code and 201 us at code 0, and the wake-up at ss_cold is the row that still fails, so speed wins. The lowest TRIM1 codes 0 to 2 get a boost of ten periods instead of eight.
+
+The handover goal of 0.3 % sigma is missed (0.40 % on VREF1, 0.58 % on VREF2). To find where the mismatch comes from, each group's mult was set very high on the plan in turn (10 samples each, so the figures are rough). The contributions to the sigma of VREF1 and VREF2 are, in mV: M1 0.53 and 2.50, M2 0.31 and 0.62, M3 with its segments 0.01 and 1.82, M4 0.66 and 1.32, M6 0.63 and 1.27, M5 0.33 and 1.54, M7 0.01 and 1.02, and M5C nothing. The mirror is the largest single term on VREF2, but a mirror unit of 2/4 triples the capacitance on G (tau_G from 47 to 171 us in "full") and leaves the start-up's one-unit copies of the mirror current behind, so it is not taken. What limits the choice is the TC floor against tau_VB: both follow the current density of M4 and M6, so more area at the same current buys TC and matching and costs exactly the speed that ss_cold needs.
+
+| Figure | First core | Chosen sizing |
+|---|---|---|
+| C_VB, small-signal at 100 kHz, ss_cold, best code / TRIM1 code 0 | 0.93 / 0.91 pF | 0.93 / 0.92 pF |
+| I_stack, ss_cold, best code / TRIM1 code 0 | 125 / 47 pA | 582 / 367 pA |
+| tau_VB, ss_cold, best code / TRIM1 code 0 | 262 / 679 us | 56 / 88 us |
+| VB error at the end of the boost, ss_cold, best codes | +17 mV | VB_HANDOVER |
+| Handover sigma/mean, VREF1 / VREF2, 10 samples at tt | 0.43 / 0.56 % | 0.40 / 0.58 % |
+| Supply current at 15/15, tt | 19.7 nA | SUPPLY_1515 |
+| Gate area, core / replica | 959 / 30,563 um2 | 1,037 / 33,184 um2 |
+| Drawn core | 149 by 225 um, 33,381 um2 | 102.3 by 104.5 um, 10,682 um2 |
+
+The first five rows and the first core's supply come from the sweep table above (schematic). The VB error comes from the wakeup bench's vb_handover_mv (the first core's from the scratch transient in "Wake-up at ss_cold misses 1 %"), and the chosen sizing's supply from the idle bench of the final sign-off run. The replica is not drawn, so only its gate area is given.
+
+A lower gate length at the same W/L was tried on M5 and M7 (14.8/2 in "sink" and "mirror"). The thin device's threshold is lower at L = 2, so VREF2 fell by about 20 mV, TRIM2 ran out of range, IA doubled with M5 (67.7 nA at 15/15) and a dead state with VREF2 near 0.05 V appeared at TRIM2 codes 0 and 1. That state passed the benches' operating-point checks, so they now also hold VREF2 above 0.3 V.
