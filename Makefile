@@ -32,7 +32,7 @@ signoff: rtl
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
 
-# Wake-up against the TRIM1 code at every corner, for the datasheet, outside
+# Wake-up against the TRIM1 code at tt and ss_cold, for the datasheet, outside
 # CI. Results go to build/wakeup_codes/results.md.
 wakeup-codes: rtl layout
 	$(PYTHON) scripts/wakeup_codes.py

@@ -33,8 +33,8 @@ HELD_CODES2 = (2, 10)
 # supply points
 LINE_BOTTOM = 1.5
 LINE_TOP = 1.95
-TRIP_BOTTOM = 1.0
-TRIP_STEPS = 6
+TRIP_BOTTOM = 0.8
+TRIP_STEPS = 7
 
 # core alone, small signal
 AC_SWEEP = "ac dec 10 1 1e6"

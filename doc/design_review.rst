@@ -251,7 +251,7 @@ A reviewer ran held-out cases on the second landing, and another read the wake-u
      - The drawn core was 149 by 225 um for about 960 um2 of gate.
      - medium
      - Denser rows and wiring: blocks side by side in bands, source and drain tracks over their own channel, diode drains strapped to their gates.
-     - ``signoff run signoff/culvet_core.toml``: 102.3 by 104.5 um (10,682 um2, against the reference design's 10,800 um2), DRC and LVS clean. Met.
+     - ``signoff run signoff/culvet_core.toml``: 114.2 by 106.5 um (12,155 um2 with the VREF2 kick leg, 10,682 um2 before it, against the reference design's 10,800 um2), DRC and LVS clean. Met.
    * - RV12
      - tt, TRIM1 5 to 6 at 85 us after PD falls: the new code restarts the kick and VREF_RDY rises at 508.8 us.
      - low

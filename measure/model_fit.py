@@ -16,8 +16,8 @@ VDD_REFERENCE = 1.8
 # Nominal weights of cells/culvet_core.spice, in unit devices. The model uses
 # these and never a value per code, so a segment drawn with the wrong weight
 # shows up as a model error.
-M4_UNITS = 16
-TRIM1_SEGMENTS = (2, 4, 8, 16)
+M4_UNITS = 24
+TRIM1_SEGMENTS = (1, 2, 4, 8)
 M1_UNITS = 32
 M3_UNITS = 8
 TRIM2_SEGMENTS = (1, 2, 4, 8)

@@ -103,11 +103,11 @@ module culvet_model #(parameter string CORNER = "tt") (
         .trim2_q    (trim2_q)
     );
 
-    // Segment weights as drawn: M4 of 16 units with TRIM1 segments of 2, 4, 8
-    // and 16, and M3 of 8 units with TRIM2 segments of 1, 2, 4 and 8, against
+    // Segment weights as drawn: M4 of 24 units with TRIM1 segments of 1, 2, 4
+    // and 8, and M3 of 8 units with TRIM2 segments of 1, 2, 4 and 8, against
     // the 32 units of M1.
     function automatic real k4(input logic [3:0] code);
-        return (16.0 + 2.0 * code[0] + 4.0 * code[1] + 8.0 * code[2] + 16.0 * code[3]) / 16.0;
+        return (24.0 + 1.0 * code[0] + 2.0 * code[1] + 4.0 * code[2] + 8.0 * code[3]) / 24.0;
     endfunction
 
     function automatic real mirror_ratio(input logic [3:0] code);

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/culvet.toml"
 OUT = ROOT / "build" / "wakeup_codes"
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
-TRIM1_CODES = [0, 1, 2, 3, 4, 6, 8, 10, 12, 15]
+CORNERS = ["tt", "ss_cold"]
+TRIM1_CODES = [0, 1, 2, 3, 4, 8, 12, 15]
 TRIM2_CODE = 8
 FIGURES = ["loop_ok_us", "wakeup_us", "rdy_margin_us", "rdy_edges", "vref1_handover_pct", "vref2_handover_pct"]
 

@@ -16,10 +16,10 @@ US = 1e-6
 
 def test_k4_follows_the_segment_weights():
     assert fit.k4(0) == 1.0
-    assert fit.k4(1) == pytest.approx(18 / 16)
-    assert fit.k4(4) == pytest.approx(24 / 16)
-    assert fit.k4(15) == pytest.approx(46 / 16)
-    assert np.allclose(fit.k4(np.array([8, 2])), [32 / 16, 20 / 16])
+    assert fit.k4(1) == pytest.approx(25 / 24)
+    assert fit.k4(4) == pytest.approx(28 / 24)
+    assert fit.k4(15) == pytest.approx(39 / 24)
+    assert np.allclose(fit.k4(np.array([8, 2])), [32 / 24, 26 / 24])
 
 
 def test_mirror_ratio_follows_the_segment_weights():
@@ -62,9 +62,9 @@ def test_vref1_fit_recovers_known_coefficients():
 
 
 def test_vref1_rises_with_the_trim1_code():
-    # the PTAT term m VT ln K4 with m near 2 gives about 54 mV from code 0 to 15 at 27 C
+    # the PTAT term m VT ln K4 with m near 2 gives about 27 mV from code 0 to 15 at 27 C
     low, high = fit.evaluate(fit.vref1_terms(27.0, 1.8, [0, 15], 8), KNOWN1, fit.VREF1_NAMES)
-    assert high - low == pytest.approx(1.99 * 0.025865 * math.log(46 / 16) + 0.33 * 0.025865 * math.log(46 / 16) ** 2,
+    assert high - low == pytest.approx(1.99 * 0.025865 * math.log(39 / 24) + 0.33 * 0.025865 * math.log(39 / 24) ** 2,
                                        rel=1e-3)
 
 

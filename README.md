@@ -63,7 +63,7 @@ The sign-off of signoff/culvet.toml runs every bench at the three corners, the m
 |---|---|
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (results in build/crossings/results.md, last run recorded in doc/crossings.md), about ten minutes |
 | `make sizing` | candidate sizings of the core on the schematic (scripts/sizing.toml), one table into doc/design_notes.md; one to two hours |
-| `make wakeup-codes` | the wake-up against the TRIM1 code at every corner (build/wakeup_codes/results.md, recorded in the datasheet), about 20 minutes |
+| `make wakeup-codes` | the wake-up against the TRIM1 code at tt and ss_cold (build/wakeup_codes/results.md, recorded in the datasheet), about 15 minutes |
 | `make wakeup-mismatch` | ten fixed-seed mismatch samples of the wake-up at ss_cold (recorded in the design notes) |
 | `make flow` | the sequencer's flow alone into build/flow/, about 90 s |
 | `make -j3 model-params` | refits the model at every corner and rewrites model/culvet_model_params.svh |

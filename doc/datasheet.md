@@ -1,12 +1,12 @@
 # Culvet datasheet
 
-Culvet gives two references to the sleep domain of a microcontroller on SKY130: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.55 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 6 to 20 nA, has a power-down pin and two 4-bit trims, and raises VREF_RDY once both outputs have settled after power-down.
+Culvet gives two references to the sleep domain of a microcontroller on SKY130: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.54 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 10 to 22 nA, has a power-down pin and two 4-bit trims, and raises VREF_RDY once both outputs have settled after power-down.
 
 ## Design
 
 VREF1 is the gate-source difference of a thick-oxide NMOS (M6) and a group of thin-oxide NMOS (M4) that carry the same current in a self-biased loop with neither amplifier nor resistor. The threshold gap between the two device types falls with temperature and cancels the PTAT term m V_T ln K4 of the thin devices, whose width ratio K4 TRIM1 sets. M4 sits in its own p-well with its body on VREF1. A PMOS mirror copies the loop current IA into two stacked diode-connected NMOS, which give VREF2; TRIM2 sets that mirror's ratio N.
 
-The loop settles slowly, because its current is a few nanoamperes and each output carries 5 pF. A replica of the core at 32 times its width is joined to the outputs during wake-up, so they charge quickly without any change of current density. A kick starts the loop from its zero-current state and releases once VREF1 is near its final value. A headroom canary and the kick's own state give loop_ok, which tells the sequencer that the loop runs. The sequencer (culvet_seq, on VCCD) counts CLK periods for the kick, the boost with the replica joined and a short tail, registers the trim codes, and raises VREF_RDY from a flip-flop.
+The loop settles slowly, because its current is a few nanoamperes and each output carries 5 pF. A replica of the core at 32 times its width is joined to the outputs during wake-up, so they charge quickly without any change of current density. A kick starts the loop from its zero-current state, with extra mirror legs into VB and VREF2, and releases once both VREF1 and VREF2 are near their final values. A headroom canary and the kick's own state give loop_ok, which tells the sequencer that the loop runs. The sequencer (culvet_seq, on VCCD) counts CLK periods for the kick, the boost with the replica joined and a short tail, registers the trim codes, and raises VREF_RDY from a flip-flop.
 
 ## Pins
 
@@ -19,15 +19,15 @@ The loop settles slowly, because its current is a few nanoamperes and each outpu
 | CLK | input | VCCD | 32.768 kHz sleep clock |
 | TRIM1[3:0] | input | VCCD | VREF1 slope (thin-device width), default 8 |
 | TRIM2[3:0] | input | VCCD | VREF2 slope (VREF2 mirror ratio), default 8 |
-| VREF1 | output | about 0.27 V | for 5 pF of cap_mim_m3_1 and a next-stage gate |
-| VREF2 | output | about 0.55 V | for 5 pF of cap_mim_m3_1 and a next-stage gate |
+| VREF1 | output | 250 to 291 mV at codes 8/8 | for 5 pF of cap_mim_m3_1 and a next-stage gate |
+| VREF2 | output | 499 to 582 mV at codes 8/8 | for 5 pF of cap_mim_m3_1 and a next-stage gate |
 | VREF_RDY | output | VCCD | high once both outputs have settled |
 
 ## Operation
 
-With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value within about 60 us. After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase.
+With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value and releases within 45 us at ss, 0 C and 1.5 V (less at the other corners and at higher supply). After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase. TRIM1 codes 0 to 2, where the loop current is least, get a boost of ten periods, so VREF_RDY rises on the 17th edge (at most 519 us). The table under Trim gives the wake-up against the TRIM1 code.
 
-After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply dip that takes VDD below 1.0 to 1.25 V (depending on the corner), or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge.
+After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply that sits below 0.9 to 1.33 V (depending on the corner and codes), a fast dip of about 0.6 V below the supply that VDD had before it, or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge. A trim change during the kick phase restarts the kick, so VREF_RDY then comes up to one kick phase later.
 
 The host must keep two rules:
 - Hold PD high while VDD and VCCD ramp.
@@ -76,7 +76,7 @@ Figures from `signoff run signoff/culvet.toml` on commit a8e9c4a.
 
 ## Trim
 
-TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes the output higher and more PTAT. The table gives VREF1 against TRIM1 with TRIM2 at 8, and VREF2 against TRIM2 with TRIM1 at the corner's best code, both in mV at 1.8 V and 25 C.
+TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes the output higher and more PTAT. TRIM1 switches segments of 1, 2, 4 and 8 thin-device units beside a fixed group of 24, so its range covers K4 from 1 to 1.625 in fine steps around the best codes of the corners, and TRIM2 switches mirror segments of 1, 2, 4 and 8 units beside a fixed 8. The table gives VREF1 against TRIM1 with TRIM2 at 8, and VREF2 against TRIM2 with TRIM1 at the corner's best code, both in mV at 1.8 V and 25 C.
 
 <!-- trim table, generated by scripts/figures.py -->
 | Code | VREF1 tt | VREF1 ss_cold | VREF1 ff_hot | VREF2 tt | VREF2 ss_cold | VREF2 ff_hot |
@@ -115,6 +115,6 @@ model/culvet_model.sv is a timed real-number model of the macro for chip simulat
 
 ## Area
 
-The drawn core with both trim arrays and its level shifters covers 33,381 um2 (culvet_core.area_um2 from `signoff run signoff/culvet_core.toml` on commit a8e9c4a, which passes DRC, LVS and the core's TC row). The replica, start-up, power-down blocks and the two 5 pF loads are not drawn. The replica has 30,563 um2 of gate against the core's 959 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.13 mm2, dominated by the replica. This is an estimate, not a drawn figure.
+The drawn core with both trim arrays, the kick legs and its level shifters covers AREA_CORE (culvet_core.area_um2 from `signoff run signoff/culvet_core.toml` on the run named above, which passes DRC, LVS and the core's TC row), against 10,800 um2 for the core of the reference design. The replica, start-up and power-down blocks and the two 5 pF loads are not drawn. The replica has about 34,200 um2 of gate against the core's 1,069 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.12 mm2, dominated by the replica. This is an estimate, not a drawn figure.
 
 ![Drawn core, made by layout/plot_layout.py from the GDS that layout/culvet_core.tcl writes](figures/culvet_core_layout.png)

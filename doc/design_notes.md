@@ -108,6 +108,24 @@ These figures come from the schematic with scratch decks at the benches' conditi
 
 The wake-up with 10 fixed-seed mismatch samples at ss_cold was run once (`signoff sim signoff/culvet.toml wakeup --corner ss_cold --samples 10`, on commit c3c2b29 with the extracted core before its wiring was shielded). All 10 samples fail as the nominal run does: VREF1 is still about 2 % below its own DC value at the end of the 4 ms record, so the run says nothing yet about the core-to-replica offset at ss_cold.
 
+## Wake-up at ss_cold with the faster core (open)
+
+The chosen sizing brings tau_VB at ss_cold to 56 us at the best codes, and the wake-up meets at tt and ff_hot with 250 to 360 us of margin, but at ss_cold it still misses. Each attempt below was run with the wakeup bench at ss_cold, codes 8/8, on the schematic (`signoff sim signoff/culvet.toml wakeup --corner ss_cold --schematic --samples 0 -j 1 --at trim1=8 --at trim2=8`, which also runs VDD 1.95 V). The handover figures are each output's error from its DC value where BEN falls.
+
+| Attempt | Wake-up, 1.5 / 1.95 V | VREF1 at the handover | VREF2 at the handover | loop_ok |
+|---|---|---|---|---|
+| 1. Faster core, kick released by the VREF1 sense and a timer on a copy of the mirror current | 1895 / 1024 us | -1.86 / -1.68 % | +3.3 / +0.73 % | 69 / 28 us |
+| 2. Timer replaced by a VREF2 sense (XMT) | 964 / 712 us | -0.96 / -1.05 % | -0.98 / -0.30 % | 69 / 28 us |
+| 3. A VREF2 kick leg (XM3K, XSWK2, 16 units) and XMT at W/L 30 | 647 / 765 us | -1.04 / -1.13 % | -0.03 / +0.31 % | 45 / 18 us |
+
+In attempt 1 the replica's copy of the timer ran 2.6 times slower than the core's, because its rail sags to 1.28 V and its mirror gate sits 30 mV higher, so the replica was still kicking when the boost began and drove VREF2 to 0.82 V. A MID sense, tried first for attempt 2, released only at the kicked plateau (loop_ok at 129 us), because MID lags VREF2/2 while the diodes are off. With the VREF2 sense the replica releases within 10 us of its enable. Attempt 3 leaves VREF2 at 0.97 of final when the boost starts, and the kick leg cut loop_ok from 69 to 45 us. Enabling the replica at the first CLK edge after PD instead of the kick phase's first edge (a scratch run) left VREF1 and VREF2 at -0.65 and -1.33 % at the handover, no better.
+
+What is left is VREF1. Whatever the kick leaves, VREF1 ends the boost 1.0 to 1.1 % low at 8/8 and about 2 % low at 0/0. It drops below final after the join and then follows a mode far slower than tau_VB: the replica's VBR is still 13 mV high when BEN rises, G sits 2.5 mV above final at the handover (the mirror current about 8 % low), and between 350 and 436 us VREF1 moves only from -1.30 to -1.12 %. So the budget of VB within 2 mV is not enough by itself, because 2 mV on VB is already 0.8 % on VREF1 at ss_cold, and G and the joined loop's slowest mode need budgets of their own. At codes 0/0 VREF2 also stays high, because TRIM2 code 0 leaves 60 pA in the VREF2 branch (a joined mode near 155 us and about 5 ms for the core alone), and a fixed VREF2 trip set for 8/8 releases it about 15 % high there. The rows wakeup, rdy_after_settle, wakeup_slow_high_vdd, rdy_after_settle_slow_high_vdd and rdy_after_settle_codes_0_0 therefore stay open at ss_cold. The next steps are a faster VB and G at ss_cold (more stack and mirror current at the same gate area, paid from the 3 nA left under the supply limit), a narrower TRIM2 with half-weight segments, and a VREF2 trip that follows the TRIM2 code.
+
+## The kick released with VREF2 near 30 %
+
+With the faster core VREF1 reaches its kicked plateau within about 15 us while VREF2, with 5 pF and the VREF2 branch's share of the kick current, charges at about 7 mV/us at ss_cold and 1.5 V. A VREF1 sense made four times stronger released the kick 28 us after PD with VREF2 at 0.13 V, and VREF2 stalled at 0.15 V, because the M5C cascode (gate on VREF2) starves IA once the kick stops. The release now needs VREF2 as well (XMT, gate on VREF2, in series with XMS on node K). At W/L 3 and 12 the VREF2 sense could not pull K down in time (loop_ok at 83 and 76 us), because K carries 100 to 200 fF, mostly the 80 fF arming capacitor, and the stack needs about ten times the latch current for 15 us. W/L 40 at L = 1 um met the deadline, and with the VREF2 kick leg W/L 30 is enough. A wide sense device with its drain on K also lowered the arming level of K (to 0.52 V at ff_hot and 1.5 V with the first wide XMS, so the kick never fired), which is why the sense that sits on K is the narrower one. The replica shares the cell, and its sense works against a latch copy of 32 times the current, so the replica releases VREF2R 14 to 27 % high at codes 0/0. That lifts VREF2 by up to 5 points when the replica joins and is not fixed.
+
 ## One mismatch sample settles after VREF_RDY at tt (open)
 
 With the phase split of 3 kick, 8 boost and 1 tail periods, one of the 10 fixed-seed samples at tt settles 13 us after VREF_RDY rises. The offset between core and replica (sigma 0.27 % on VREF1 and 0.5 % on VREF2 at the end of the boost) is handed to the core alone, whose slow mode at tt is about 0.4 ms, and the joined loop still rings when the replica leaves. We tried two other splits that keep VREF_RDY on the 15th edge, each with `signoff sim signoff/culvet.toml wakeup --corner tt --samples 10` on the cells of commit 4bfaa2f:
@@ -248,8 +266,8 @@ The handover goal of 0.3 % sigma is missed (0.40 % on VREF1, 0.58 % on VREF2). T
 | VB error at the end of the boost, ss_cold, best codes | +17 mV | VB_HANDOVER |
 | Handover sigma/mean, VREF1 / VREF2, 10 samples at tt | 0.43 / 0.56 % | 0.40 / 0.58 % |
 | Supply current at 15/15, tt | 19.7 nA | SUPPLY_1515 |
-| Gate area, core / replica | 959 / 30,563 um2 | 1,037 / 33,184 um2 |
-| Drawn core | 149 by 225 um, 33,381 um2 | 102.3 by 104.5 um, 10,682 um2 |
+| Gate area, core / replica | 959 / 30,563 um2 | 1,069 / 34,208 um2, with the VREF2 kick leg |
+| Drawn core | 149 by 225 um, 33,381 um2 | 114.2 by 106.5 um, 12,155 um2 |
 
 The first five rows and the first core's supply come from the sweep table above (schematic). The VB error comes from the wakeup bench's vb_handover_mv (the first core's from the scratch transient in "Wake-up at ss_cold misses 1 %"), and the chosen sizing's supply from the idle bench of the final sign-off run. The replica is not drawn, so only its gate area is given.
 

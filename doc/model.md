@@ -16,7 +16,7 @@ K4 and N follow the nominal segment weights of the core, never a value fitted pe
 
 | Code | Devices | Ratio |
 |---|---|---|
-| TRIM1 | M4 of 16 units, segments M4T0 to M4T3 of 2, 4, 8 and 16 units | K4 = (16 + 2 TRIM1) / 16, 1 to 2.875 |
+| TRIM1 | M4 of 24 units, segments M4T0 to M4T3 of 1, 2, 4 and 8 units | K4 = (24 + TRIM1) / 24, 1 to 1.625 |
 | TRIM2 | M3 of 8 units, segments M3T0 to M3T3 of 1, 2, 4 and 8 units, against M1 of 32 | N = (8 + TRIM2) / 32, 0.25 to 0.72 |
 
 The (ln K4)^2 terms are needed because the slope factors of M4 and M6 move with the loop current, which the code itself moves. In trial fits on the tt sweeps, leaving them out raised the largest check-point error from about 0.16 mV to 1.8 mV. The V1_N term carries the small pull of TRIM2 on VREF1 through the M5 cascode (0.3 mV over the TRIM2 range at tt). At tt the fit gives M0 near 2.0, V2_IA near 2.0 and V2_N0 near 2.8 (twice the slope factor of M7), as the loop equations expect.
@@ -96,9 +96,9 @@ The limit of the model row (the specification's agreement of the model with the 
 | ss_cold | 98.2 us | 37, 58 us | 114.5, 100.1 % | 10, 198 us | 95.6, 97.8 % | 2.33, 1.67 ms | 1.081 V |
 | ff_hot | 12.7 us | 9, 33 us | 99.9, 99.7 % | under 0.1 us | 99.99, 100.00 % | 35, 15 us | 1.331 V |
 
-A boost time constant under 0.1 us means that the output moves at once when the replica joins. The trip is bisected to 6.25 mV.
+A boost time constant under 0.1 us means that the output moves at once when the replica joins. The trip is bisected between 0.8 and 1.8 V to 7.8 mV.
 
-A planted fault checks that the bench sees a segment of the wrong weight: tests/faults/trim1_segment_weight.patch draws XM4T2 with 6 units instead of 8 in both the schematic and the layout. On a patched copy, rebuilt with `make rtl layout`, `signoff sim signoff/culvet.toml model --corner tt --samples 0 -j 1` gave 4.46 mV (worst at 70 C, codes 5/8) and missed the row. That run used the bench of commit 0a4bdff, whose DC sweeps and fit are those of 136e241. The same check on the bench of commit 136e241 at ss_cold gave 3.85 mV (worst at 70 C, codes 5/8) and missed the row as well. The fault was not run at ff_hot, and the whole `signoff run` with the [[fault]] entry was not run.
+A planted fault checks that the bench sees a segment of the wrong weight: tests/faults/trim1_segment_weight.patch draws XM4T2 with 2 units instead of 4 in both the schematic and the layout (on the first core it drew 6 instead of 8). On a patched copy of the first core, rebuilt with `make rtl layout`, `signoff sim signoff/culvet.toml model --corner tt --samples 0 -j 1` gave 4.46 mV (worst at 70 C, codes 5/8) and missed the row. That run used the bench of commit 0a4bdff, whose DC sweeps and fit are those of 136e241. The same check on the bench of commit 136e241 at ss_cold gave 3.85 mV (worst at 70 C, codes 5/8) and missed the row as well. The fault was not run at ff_hot, and the whole `signoff run` with the [[fault]] entry was not run.
 
 ## Records
 
