@@ -21,8 +21,9 @@ SEQUENCER = bench.ROOT / "rtl" / "culvet_seq.sv"
 COMMITTED_PARAMS = bench.ROOT / "model" / PARAMS
 
 # Fit and check points. The fit takes six temperatures and nine TRIM1 codes.
-# The check takes the other codes, which hold each corner's best code (3 to 9)
-# and its neighbours, on a grid whose inner points the fit never saw.
+# The check takes the other codes, which hold the best code at tt (7) and the
+# neighbours of the best codes at ss_cold (8) and ff_hot (13), on a grid whose
+# inner points the fit never saw.
 FIT_TEMPERATURES = np.arange(0.0, 71.0, 14.0)
 CHECK_TEMPERATURES = np.arange(0.0, 71.0, 10.0)
 FIT_CODES1 = (0, 2, 4, 6, 8, 10, 11, 13, 15)

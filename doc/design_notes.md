@@ -122,6 +122,8 @@ In attempt 1 the replica's copy of the timer ran 2.6 times slower than the core'
 
 What is left is VREF1. Whatever the kick leaves, VREF1 ends the boost 1.0 to 1.1 % low at 8/8 and about 2 % low at 0/0. It drops below final after the join and then follows a mode far slower than tau_VB: the replica's VBR is still 13 mV high when BEN rises, G sits 2.5 mV above final at the handover (the mirror current about 8 % low), and between 350 and 436 us VREF1 moves only from -1.30 to -1.12 %. So the budget of VB within 2 mV is not enough by itself, because 2 mV on VB is already 0.8 % on VREF1 at ss_cold, and G and the joined loop's slowest mode need budgets of their own. At codes 0/0 VREF2 also stays high, because TRIM2 code 0 leaves 60 pA in the VREF2 branch (a joined mode near 155 us and about 5 ms for the core alone), and a fixed VREF2 trip set for 8/8 releases it about 15 % high there. The rows wakeup, rdy_after_settle, wakeup_slow_high_vdd, rdy_after_settle_slow_high_vdd and rdy_after_settle_codes_0_0 therefore stay open at ss_cold. The next steps are a faster VB and G at ss_cold (more stack and mirror current at the same gate area, paid from the 3 nA left under the supply limit), a narrower TRIM2 with half-weight segments, and a VREF2 trip that follows the TRIM2 code.
 
+The wake-up with fixed-seed mismatch samples at ss_cold was run once with the extracted core (`make wakeup-mismatch`, which runs `signoff sim signoff/culvet.toml wakeup --corner ss_cold --samples 10 -j 3`, on commit 451d2f0). It was stopped for time after 6 of the 10 samples had finished. One sample meets (447.8 us, 61 us of margin) and five miss, with wake-up times of 484 to 2006 us and VREF1 0.84 to 1.62 % low at the handover; the nominal run gives 704 us. So the core-to-replica offset adds to the nominal miss at ss_cold but does not cause it.
+
 ## The kick released with VREF2 near 30 %
 
 With the faster core VREF1 reaches its kicked plateau within about 15 us while VREF2, with 5 pF and the VREF2 branch's share of the kick current, charges at about 7 mV/us at ss_cold and 1.5 V. A VREF1 sense made four times stronger released the kick 28 us after PD with VREF2 at 0.13 V, and VREF2 stalled at 0.15 V, because the M5C cascode (gate on VREF2) starves IA once the kick stops. The release now needs VREF2 as well (XMT, gate on VREF2, in series with XMS on node K). At W/L 3 and 12 the VREF2 sense could not pull K down in time (loop_ok at 83 and 76 us), because K carries 100 to 200 fF, mostly the 80 fF arming capacitor, and the stack needs about ten times the latch current for 15 us. W/L 40 at L = 1 um met the deadline, and with the VREF2 kick leg W/L 30 is enough. A wide sense device with its drain on K also lowered the arming level of K (to 0.52 V at ff_hot and 1.5 V with the first wide XMS, so the kick never fired), which is why the sense that sits on K is the narrower one. The replica shares the cell, and its sense works against a latch copy of 32 times the current, so the replica releases VREF2R 14 to 27 % high at codes 0/0. That lifts VREF2 by up to 5 points when the replica joins and is not fixed.
@@ -137,6 +139,8 @@ With the phase split of 3 kick, 8 boost and 1 tail periods, one of the 10 fixed-
 | 2, 9, 1 | 68 us | -25 us | 3 |
 
 A shorter boost leaves the joined loop mid-swing, and a shorter kick joins a replica that has not settled, so the sequencer keeps 3, 8 and 1. A sixteenth period would fit the 500 us budget only with 12 us to spare at the worst clock phase. The row stays open until the core-to-replica offset is smaller, which needs more gate area in both or a tail that is not limited by the core's slow mode.
+
+With the faster core, the sign-off run on commit 451d2f0 (extracted core) has two of the ten samples at tt late, by 68 and 20 us, and the other eight keep 258 to 265 us of margin. The late samples hand over with 1.2 % on VREF2 (and 0.6 to 0.7 % on VREF1), which the core's own modes at tt, now about 83 and 188 us, cannot remove in the one-period tail. Their offsets match the handover sigma of 0.40 and 0.58 % from the sizing sweep, so the row needs the VREF2 terms of the mismatch cut (the mirror, M3 and M5 give most of it) without more capacitance on G.
 
 ## The canary did not trip in a VDD dip at ss_cold
 

@@ -74,29 +74,29 @@ benches/model.py is the command bench `model` of signoff/culvet.toml. At the cor
 | AC current into VREF1, then VREF2, core alone | 1 Hz to 1 MHz | TAU_CORE |
 | transient with the sequencer in d_cosim, codes 8/8 | PD falling to the end of the boost (about 490 us) | KICK_TIME, TAU_KICK, TAU_BOOST, the levels |
 
-The check codes hold the best TRIM1 code of every corner (5 at tt, 9 at ss_cold, 3 at ff_hot) and its neighbours, and the check temperatures 10 to 60 C lie between the fit temperatures. The figure model.vref1_error_mv is the largest VREF1 difference between the model and the transistors over all 72 check points. The bench also prints where that worst point lies, the largest difference on the fit points, the VREF2 difference on the check points, the time constants and the trip.
+The check codes hold the best TRIM1 code at tt (7) and the neighbours of the best codes at ss_cold (8) and ff_hot (13), and the check temperatures 10 to 60 C lie between the fit temperatures. The figure model.vref1_error_mv is the largest VREF1 difference between the model and the transistors over all 72 check points. The bench also prints where that worst point lies, the largest difference on the fit points, the VREF2 difference on the check points, the time constants and the trip.
 
-The temperature sweeps run at 1.8 V, as the TC searches do, because at ss_cold and 1.5 V every temperature step of the extracted macro took 20 to 50 times as long and once fell back to a transient operating point. The line terms come from the 1.5 and 1.95 V points. Supply steps cost about ten times as much as temperature steps in ngspice's HSPICE-compatible mode, which is why the trip is bisected with six operating points and not swept.
+The temperature sweeps run at 1.8 V, as the TC searches do, because at ss_cold and 1.5 V every temperature step of the extracted macro took 20 to 50 times as long and once fell back to a transient operating point. The line terms come from the 1.5 and 1.95 V points. Supply steps cost about ten times as much as temperature steps in ngspice's HSPICE-compatible mode, which is why the trip is bisected with seven operating points and not swept.
 
 ## Results
 
-Figures from `make -j2 model-params`, which runs `signoff sim signoff/culvet.toml model --corner CORNER --samples 0 -j 1` at each corner, on the tree of commit 136e241 (the core drawn and extracted, the other blocks schematic). Run times are wall-clock on one thread each, with two corners and a third ngspice run of other work sharing the machine, so a quiet machine will be faster.
+Figures from `make -j3 model-params`, which runs `signoff sim signoff/culvet.toml model --corner CORNER --samples 0 -j 1` at each corner, on the tree of commit 451d2f0 with the model's segment weights of the new TRIM1 range (the core drawn and extracted, the other blocks schematic). The three corners and a ten-sample wake-up run shared the machine.
 
-| Corner | VREF1 error, check points | Worst point | Largest fit residual | VREF2 error, check points | Run time |
-|---|---|---|---|---|---|
-| tt | 0.113 mV | 30 C, codes 14/8 | 0.195 mV | 0.34 mV | 147 s |
-| ss_cold | 0.101 mV | 40 C, codes 14/8 | 0.193 mV | 0.37 mV | 93 s |
-| ff_hot | 0.298 mV | 50 C, codes 14/8 | 0.381 mV | 0.64 mV | 206 s |
+| Corner | VREF1 error, check points | Worst point | Largest fit residual | VREF2 error, check points |
+|---|---|---|---|---|
+| tt | 0.152 mV | 20 C, codes 1/8 | 0.181 mV | 0.32 mV |
+| ss_cold | 0.091 mV | 60 C, codes 14/8 | 0.075 mV | 0.19 mV |
+| ff_hot | 0.162 mV | 70 C, codes 14/8 | 0.259 mV | 0.32 mV |
 
-The limit of the model row (the specification's agreement of the model with the transistors) is 0.5 mV at every corner. The ff_hot margin is the smallest because VREF1 curves most against temperature there, which the cubic threshold gap follows less well.
+The limit of the model row (the specification's agreement of the model with the transistors) is 0.5 mV at every corner.
 
 | Corner | KICK_TIME | TAU_KICK1, 2 | KICK_LEVEL1, 2 | TAU_BOOST1, 2 | BOOST_LEVEL1, 2 | TAU_CORE1, 2 | TRIP_VDD |
 |---|---|---|---|---|---|---|---|
-| tt | 25.6 us | 14, 21 us | 105.0, 90.2 % | under 0.1, 18 us | 100.28, 100.34 % | 398, 184 us | 1.156 V |
-| ss_cold | 98.2 us | 37, 58 us | 114.5, 100.1 % | 10, 198 us | 95.6, 97.8 % | 2.33, 1.67 ms | 1.081 V |
-| ff_hot | 12.7 us | 9, 33 us | 99.9, 99.7 % | under 0.1 us | 99.99, 100.00 % | 35, 15 us | 1.331 V |
+| tt | 16.4 us | 9, 14 us | 100.7, 91.9 % | 2.8, 4.1 us | 100.00, 100.01 % | 83, 188 us | 1.015 V |
+| ss_cold | 47.8 us | 23, 36 us | 109.8, 99.0 % | 2.1 us, under 0.1 us | 98.97, 100.09 % | 0.75, 2.10 ms | 0.913 V |
+| ff_hot | 9.2 us | 6, 12 us | 100.0, 100.0 % | under 0.1 us | 100.00, 100.00 % | 8, 17 us | 1.234 V |
 
-A boost time constant under 0.1 us means that the output moves at once when the replica joins. The trip is bisected between 0.8 and 1.8 V to 7.8 mV.
+A boost time constant under 0.1 us means that the output moves at once when the replica joins. The trip is bisected between 0.8 and 1.8 V to 3.9 mV.
 
 A planted fault checks that the bench sees a segment of the wrong weight: tests/faults/trim1_segment_weight.patch draws XM4T2 with 2 units instead of 4 in both the schematic and the layout (on the first core it drew 6 instead of 8). On a patched copy of the first core, rebuilt with `make rtl layout`, `signoff sim signoff/culvet.toml model --corner tt --samples 0 -j 1` gave 4.46 mV (worst at 70 C, codes 5/8) and missed the row. That run used the bench of commit 0a4bdff, whose DC sweeps and fit are those of 136e241. The same check on the bench of commit 136e241 at ss_cold gave 3.85 mV (worst at 70 C, codes 5/8) and missed the row as well. The fault was not run at ff_hot, and the whole `signoff run` with the [[fault]] entry was not run.
 
