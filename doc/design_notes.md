@@ -140,7 +140,7 @@ With the phase split of 3 kick, 8 boost and 1 tail periods, one of the 10 fixed-
 
 A shorter boost leaves the joined loop mid-swing, and a shorter kick joins a replica that has not settled, so the sequencer keeps 3, 8 and 1. A sixteenth period would fit the 500 us budget only with 12 us to spare at the worst clock phase. The row stays open until the core-to-replica offset is smaller, which needs more gate area in both or a tail that is not limited by the core's slow mode.
 
-With the faster core, the sign-off run on commit 451d2f0 (extracted core) has two of the ten samples at tt late, by 68 and 20 us, and the other eight keep 258 to 265 us of margin. The late samples hand over with 1.2 % on VREF2 (and 0.6 to 0.7 % on VREF1), which the core's own modes at tt, now about 83 and 188 us, cannot remove in the one-period tail. Their offsets match the handover sigma of 0.40 and 0.58 % from the sizing sweep, so the row needs the VREF2 terms of the mismatch cut (the mirror, M3 and M5 give most of it) without more capacitance on G.
+With the faster core, the sign-off run on commit 06f5bcb (`signoff run signoff/culvet.toml`, extracted core) has two of the ten samples at tt late, by 68 and 20 us, and the other eight keep 258 to 265 us of margin. The late samples hand over with 1.2 % on VREF2 (and 0.6 to 0.7 % on VREF1), which the core's own modes at tt, now about 83 and 188 us, cannot remove in the one-period tail. Their offsets match the handover sigma of 0.40 and 0.58 % from the sizing sweep, so the row needs the VREF2 terms of the mismatch cut (the mirror, M3 and M5 give most of it) without more capacitance on G.
 
 ## The canary did not trip in a VDD dip at ss_cold
 
@@ -181,17 +181,20 @@ Magic exits with status 0 after a Tcl error inside its script, so when the redra
 
 ## Margins
 
-The binding rows and what limits each. Figures from `signoff run signoff/culvet.toml` on commit a8e9c4a (core extracted, other blocks schematic); the wake-up at tt and ff_hot from the same run's bench logs, because the row gives no figure while ss_cold fails.
+The binding rows and what limits each. Figures from `signoff run signoff/culvet.toml` on commit 06f5bcb (core extracted, other blocks schematic).
 
 | Row | Limit | Worst figure | Margin | What limits it |
 |---|---|---|---|---|
-| VREF1 TC | 150 ppm/C | 73.4 ppm/C, ff_hot | 51 % | the curvature of VREF1 at ff and 70 C, which no TRIM1 code removes |
-| VREF2 TC | 150 ppm/C | 60.5 ppm/C, ff_hot | 60 % | the same curvature, carried through IA |
-| VREF1 sigma/mean | 2.5 % | 0.48 % | 81 % | gate area of M4 and M6 |
-| VREF1 line sensitivity | 0.5 %/V | 0.175 %/V, ff_hot | 65 % | drain-induced barrier lowering of M5 behind its cascode |
-| Supply current at 15/15 | 25 nA | 19.7 nA, tt | 21 % | TRIM1 code 15 raises VREF1 and IA with it, and the canary and the VREF2 branch copy IA; less than 30 % because the trim range reaches far above the best codes |
-| Wake-up | 500 us | 448 us at tt and ff_hot, open at ss_cold | 10 % | VREF_RDY is fixed at the 15th CLK edge, so the margin is that of the clock count; at ss_cold the VB settling after the kick |
-| Power-down current | 2 nA | 0.22 nA, ff_hot | 89 % | the replica header's off-state leakage |
+| VREF1 TC | 150 ppm/C | 122.2 ppm/C, tt | 19 % | the curvature floor at typical, which follows the current density of M4 and M6 and so the speed of VB |
+| VREF2 TC | 150 ppm/C | 121.7 ppm/C, tt | 19 % | the same curvature, carried through IA |
+| VREF1 TC after trim, 10 mismatch samples | 150 ppm/C | 126.2 ppm/C, tt | 16 % | the same floor; the trim step is 10 to 13 ppm/C per code |
+| VREF1 sigma/mean | 2.5 % | 0.47 % | 81 % | gate area of M4 and M6, and the mirror |
+| VREF1 line sensitivity | 0.5 %/V | 0.189 %/V, ss_cold | 62 % | drain-induced barrier lowering of M5 behind its cascode |
+| Supply current at 15/15 | 25 nA | 21.8 nA, tt | 13 % | the stack share of 1.5 that the wake-up needs |
+| Output levels at 8/8, tt | 10 % | 9.67 %, tt | 3 % | VREF2 at 542 mV, set by M7 at the density that the stack share leaves |
+| Wake-up | 500 us | 448 us at tt and ff_hot, 704 us at ss_cold | missed at ss_cold | VREF1 1 % low at the handover at ss_cold (see the wake-up notes) |
+| Power-down current | 2 nA | 0.27 nA, ff_hot | 86 % | the core's and the replica's off-state leakage |
+| VREF1 supply rejection (stretch) | 40 dB | 38.0 dB, ss_cold | missed | the drawn core's coupling from VDDM to VB (13 fF) with the faster, denser layout |
 
 ## Sequencer flow
 
@@ -267,12 +270,12 @@ The handover goal of 0.3 % sigma is missed (0.40 % on VREF1, 0.58 % on VREF2). T
 | C_VB, small-signal at 100 kHz, ss_cold, best code / TRIM1 code 0 | 0.93 / 0.91 pF | 0.93 / 0.92 pF |
 | I_stack, ss_cold, best code / TRIM1 code 0 | 125 / 47 pA | 582 / 367 pA |
 | tau_VB, ss_cold, best code / TRIM1 code 0 | 262 / 679 us | 56 / 88 us |
-| VB error at the end of the boost, ss_cold, best codes | +17 mV | VB_HANDOVER |
+| VB error at the end of the boost, ss_cold, best codes | +17 mV | +2.9 mV (VREF1 -1.03 %) |
 | Handover sigma/mean, VREF1 / VREF2, 10 samples at tt | 0.43 / 0.56 % | 0.40 / 0.58 % |
-| Supply current at 15/15, tt | 19.7 nA | SUPPLY_1515 |
+| Supply current at 15/15, tt | 19.7 nA | 21.8 nA |
 | Gate area, core / replica | 959 / 30,563 um2 | 1,069 / 34,208 um2, with the VREF2 kick leg |
 | Drawn core | 149 by 225 um, 33,381 um2 | 114.2 by 106.5 um, 12,155 um2 |
 
-The first five rows and the first core's supply come from the sweep table above (schematic). The VB error comes from the wakeup bench's vb_handover_mv (the first core's from the scratch transient in "Wake-up at ss_cold misses 1 %"), and the chosen sizing's supply from the idle bench of the final sign-off run. The replica is not drawn, so only its gate area is given.
+The first five rows and the first core's supply come from the sweep table above (schematic). The VB error comes from the wakeup bench's vb_handover_mv (the first core's from the scratch transient in "Wake-up at ss_cold misses 1 %"), and the chosen sizing's VB error and supply from the wakeup and idle benches of the sign-off run on commit 06f5bcb (extracted core). The replica is not drawn, so only its gate area is given.
 
 A lower gate length at the same W/L was tried on M5 and M7 (14.8/2 in "sink" and "mirror"). The thin device's threshold is lower at L = 2, so VREF2 fell by about 20 mV, TRIM2 ran out of range, IA doubled with M5 (67.7 nA at 15/15) and a dead state with VREF2 near 0.05 V appeared at TRIM2 codes 0 and 1. That state passed the benches' operating-point checks, so they now also hold VREF2 above 0.3 V.
