@@ -26,23 +26,23 @@ VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carry
 
 ## Results
 
-Figures from `signoff run signoff/culvet.toml` on commit a8e9c4a (SIGNOFF OPEN), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` on the same commit gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The datasheet in doc/ has every row at every corner, the trim table and the curves.
+Figures from `signoff run signoff/culvet.toml` on commit c8c18ea (the figures of the run on commit 06f5bcb, whose circuits are the same), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The datasheet in doc/ has every row at every corner, the trim table and the curves.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| VREF1 TC, best TRIM1 code | at most 150 ppm/C | 73.4 ppm/C | ff_hot |
-| VREF2 TC, best TRIM2 code | at most 150 ppm/C | 60.5 ppm/C | ff_hot |
-| VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.48 % | tt |
-| VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.175 %/V | ff_hot |
-| Supply current, codes 15/15, clock stopped | at most 25 nA | 19.7 nA | tt |
-| Power-down current | at most 2 nA | 0.22 nA | ff_hot |
-| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 us at tt and ff_hot, no figure at ss_cold | |
-| Model against transistors, VREF1, 0 to 70 C | at most 0.5 mV | 0.30 mV | ff_hot |
+| VREF1 TC, best TRIM1 code | at most 150 ppm/C | 122.2 ppm/C | tt |
+| VREF2 TC, best TRIM2 code | at most 150 ppm/C | 121.7 ppm/C | tt |
+| VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.47 % | tt |
+| VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.189 %/V | ss_cold |
+| Supply current, codes 15/15, clock stopped | at most 25 nA | 21.8 nA | tt |
+| Power-down current | at most 2 nA | 0.27 nA | ff_hot |
+| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 us at tt and ff_hot, 704 us at ss_cold | |
+| Model against transistors, VREF1, 0 to 70 C | at most 0.5 mV | 0.16 mV | ff_hot |
 | Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus |
 | Sequencer setup and hold slack, routing | at least 0 ns, no violation | 4.2 ns, 0.16 ns, 0 | sky130hd, slow and fast |
-| Drawn core alone, VREF1 TC | at most 150 ppm/C | 71.0 ppm/C | ff_hot, 33,381 um2 |
+| Drawn core alone | | 114.2 by 106.5 um, 12,155 um2 | |
 
-The wake-up misses at ss_cold: the kick leaves the loop's VB node about 0.3 V above its final value, and VB settles too slowly at the slow, cold corner, so VREF_RDY rises with VREF1 about 4 % low. The design notes in doc/ give the analysis and the attempts. All four planted faults are caught. Every open item is listed with its reason in `signoff/pending`, which CI prints.
+The wake-up still misses at ss_cold, where VREF1 ends the boost about 1 % below final and then follows the core's slow mode; at tt and ff_hot it meets with 260 to 330 us of margin, the kick releases within 48 us of PD falling everywhere, and the headroom canary no longer blocks the wake-up at ff, 70 C and 1.5 V. The design notes in doc/ give the analysis, the sizing sweep and the attempts. Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -72,7 +72,7 @@ Figures from `signoff run signoff/culvet.toml` on commit a8e9c4a.
 | Sequencer routing violations | detailed route | at most 0 | 0 |  |  | violations | routed sequencer |
 <!-- end of the generated electrical table -->
 
-"No figure" marks a corner where the bench gave no figure. Not met today: the wake-up at ss_cold and at ss, 0 C, 1.95 V, where the kick leaves the loop's VB node about 0.3 V above its final value and VB settles too slowly, so VREF_RDY rises with VREF1 about 4 % low; VREF_RDY at ff, 70 C, VDD 1.5 V with codes 15/15, which the headroom canary holds low; a 20 us VDD dip to 0.9 V at ss_cold, which moves the outputs by just over 1 % without clearing VREF_RDY; and one of ten mismatch samples at tt, where VREF_RDY rises 13 us before VREF1 has settled. The design notes give the causes and the attempts.
+"No figure" marks a corner where the bench gave no figure. Not met today: the wake-up at ss_cold and at ss, 0 C, 1.95 V, where VREF1 ends the boost about 1 % below final and then follows the core's slow mode, so VREF_RDY rises before VREF1 has settled; the wake-up at ss_cold with codes 0/0, where the bench gives no figure; two of ten mismatch samples at tt, where VREF_RDY rises 20 and 68 us before VREF2 has settled, and a third sample whose DC point the bench rejects; one mismatch sample of the TC search at tt, whose DC point the bench rejects as well. The design notes give the causes and the attempts.
 
 ## Trim
 
@@ -100,6 +100,16 @@ TRIM1 sets the PTAT slope of VREF1 and TRIM2 that of VREF2; a larger code makes 
 
 Best codes (TRIM1/TRIM2) of the TC search: tt 5/9, ss_cold 9/8, ff_hot 3/9.
 <!-- end of the generated trim table -->
+
+The wake-up depends on the TRIM1 code through the loop current. The wakeup bench at fixed codes (extracted core, sign-off run named above) gives:
+
+| Codes | Boost periods | tt: VREF_RDY and both outputs within 1 % | tt: margin of VREF_RDY | ss_cold: VREF_RDY and both outputs within 1 % | ss_cold: margin of VREF_RDY |
+|---|---|---|---|---|---|
+| 0/0 | 10 | 509 us | 276 us | no figure (see the pending list) | |
+| best (7/8 at tt, 8/8 at ss_cold) | 8 | 448 us | 262 us | 704 us | -257 us |
+| 15/15 | 8 | 448 us | 264 us | 448 us | 256 us |
+
+With codes 0 to 2 VREF_RDY rises on the 17th CLK edge, 488 to 519 us after PD falls. `make wakeup-codes` runs the whole TRIM1 range at tt and ss_cold; it has not been run on this design.
 
 ## Curves
 

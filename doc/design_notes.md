@@ -179,6 +179,10 @@ The wakeup bench at ss, 0 C with codes 0/0 rejected its DC point as the zero-cur
 
 Magic exits with status 0 after a Tcl error inside its script, so when the redrawn layout script failed on a name clash, make kept the old GDS and DRC and LVS ran on it. The layout rule now deletes the GDS before Magic runs, so a failed script leaves no file and the build stops.
 
+## Rule misses in the denser core
+
+Packing the blocks side by side broke four rules on the way. The M7 tub band placed straight under the ratio tub broke the deep n-well and n-well spacings (dnwell.2, dnwell.3, nwell.7), so the M6 band now sits between the two tubs and every gap is computed from the well edges for its kind of transition. Gate contacts moved over the top gate track came too close to the p+ tap strip (licon.9) and now keep 0.9 um above it, and the thick-oxide kick units notched their tap strip (hvi.2a) until they got a 1.5 um tap clearance. Every contact column sits exactly 0.14 um from the gate metal1, and on the drain side the script computed 0.1399 um, which silently dropped the drain-side tap straps. The test now allows for rounding, which saved another 92 um2.
+
 ## Margins
 
 The binding rows and what limits each. Figures from `signoff run signoff/culvet.toml` on commit 06f5bcb (core extracted, other blocks schematic).
