@@ -26,7 +26,7 @@ VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carry
 
 ## Results
 
-Figures from `signoff run signoff/culvet.toml` on commit c8c18ea (the figures of the run on commit 06f5bcb, whose circuits are the same), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The datasheet in doc/ has every row at every corner, the trim table and the curves.
+Figures from `signoff run signoff/culvet.toml` on commit c8c18ea, run by .ci/run on a clean clone (SIGNOFF OPEN, 24 of 31 rows, planted faults 3 of 3; 47 minutes), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The datasheet in doc/ has every row at every corner, the trim table and the curves.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
