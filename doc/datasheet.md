@@ -125,6 +125,6 @@ model/culvet_model.sv is a timed real-number model of the macro for chip simulat
 
 ## Area
 
-The drawn core with both trim arrays, the kick legs and its level shifters covers 12,155 um2, 114.2 by 106.5 um (the bounding box that layout/culvet_core.tcl prints, drawn on commit c8c18ea, whose `signoff run signoff/culvet_core.toml` which passes DRC, LVS and the core's TC row), against 10,800 um2 for the core of the reference design. The replica, start-up and power-down blocks and the two 5 pF loads are not drawn. The replica has about 34,200 um2 of gate against the core's 1,069 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.12 mm2, dominated by the replica. This is an estimate, not a drawn figure.
+The drawn core with both trim arrays, the kick legs and its level shifters covers 12,155 um2, 114.2 by 106.5 um (the bounding box that layout/culvet_core.tcl prints, drawn on commit c8c18ea, where `signoff run signoff/culvet_core.toml` passes DRC, LVS and the core's TC row), against 10,800 um2 for the core of the reference design. The replica, start-up and power-down blocks and the two 5 pF loads are not drawn. The replica has about 34,200 um2 of gate against the core's 1,069 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.12 mm2, dominated by the replica. This is an estimate, not a drawn figure.
 
 ![Drawn core, made by layout/plot_layout.py from the GDS that layout/culvet_core.tcl writes](figures/culvet_core_layout.png)
