@@ -55,9 +55,7 @@ end
 if vref1_first_v < 0.15 | vref1_second_v < 0.15 | vref1_first_v > 0.45 | vref1_second_v > 0.45
   let live = 0
 end
-* The live loop stays below 0.65 V on VREF2 and 0.29 uA at every corner and
-* code; a DC state with the kick latched on lifts VREF2 to 0.62 to 0.96 V and
-* the supply to 0.26 to 1.8 uA, so both ceilings sit just above the live loop.
+* live-point window, as check_running in benches/common/culvet_bench.py
 if vref2_first_v > 0.7 | vref2_second_v > 0.7 | vref2_first_v < 0.3 | vref2_second_v < 0.3 | idd_first_na > 400 | idd_second_na > 400
   let live = 0
 end

@@ -86,9 +86,7 @@ if vref1_end_v < 0.15 | idd_avg_a > 0 | abs(iccd_avg_a) > 1e-3
   echo "VREF1 is below 0.15 V at the end or a current measure failed, no current figures"
   let settled = 0
 end
-* The live loop stays below 0.65 V on VREF2 and 0.29 uA at every corner and
-* code; a DC state with the kick latched on lifts VREF2 to 0.62 to 0.96 V and
-* the supply to 0.26 to 1.8 uA, so both ceilings sit just above the live loop.
+* live-point window, as check_running in benches/common/culvet_bench.py
 if vref1_end_v > 0.45 | vref2_end_v > 0.7 | idd_avg_a < -400e-9
   echo "the loop is not at its live operating point at the end, no current figures"
   let settled = 0

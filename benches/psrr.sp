@@ -28,9 +28,7 @@ let idd_na = -i(vdd) * 1e9
 let vref1_v = v(vref1)
 let vref2_v = v(vref2)
 echo "supply current $&idd_na nA, VREF1 $&vref1_v V, VREF2 $&vref2_v V"
-* The live loop stays below 0.65 V on VREF2 and 0.29 uA at every corner and
-* code; a DC state with the kick latched on lifts VREF2 to 0.62 to 0.96 V and
-* the supply to 0.26 to 1.8 uA, so both ceilings sit just above the live loop.
+* live-point window, as check_running in benches/common/culvet_bench.py
 * ac solves the same operating point again, from the same nodeset
 if idd_na > 0.1 & vref1_v > 0.15 & vref1_v < 0.45 & vref2_v > 0.3 & vref2_v < 0.7 & idd_na < 400
   ac lin 1 1k 1k

@@ -31,9 +31,7 @@ let idd_na = -i(vdd) * 1e9
 let vref1_mv = v(vref1) * 1e3
 let vref2_mv = v(vref2) * 1e3
 echo "codes $&code1/$&code2, supply current $&idd_na nA"
-* The live loop stays below 0.65 V on VREF2 and 0.29 uA at every corner and
-* code; a DC state with the kick latched on lifts VREF2 to 0.62 to 0.96 V and
-* the supply to 0.26 to 1.8 uA, so both ceilings sit just above the live loop.
+* live-point window, as check_running in benches/common/culvet_bench.py
 if idd_na > 0.1 & vref1_mv > 150 & vref1_mv < 450 & vref2_mv > 300 & vref2_mv < 700 & idd_na < 400
   echo "vref1_mv = $&vref1_mv"
   echo "vref2_mv = $&vref2_mv"

@@ -49,9 +49,7 @@ if start_v > 0.01
 end
 
 * A start must end with the kick released and the loop at its nanoampere point.
-* The live loop stays below 0.65 V on VREF2 and 0.29 uA at every corner and
-* code; a DC state with the kick latched on lifts VREF2 to 0.62 to 0.96 V and
-* the supply to 0.26 to 1.8 uA, so both ceilings sit just above the live loop.
+* live-point window, as check_running in benches/common/culvet_bench.py
 let idd_na = -end_idd * 1e9
 let half_v = v(vccd)[0] / 2
 if end_loop_ok_v < half_v

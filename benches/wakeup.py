@@ -114,13 +114,15 @@ def points_at(corner, codes):
     body = bench.dc_circuit(corner.vdd, corner.vccd, *codes)
     control = f"save {' '.join(DC_COLUMNS)}\n" + operating_points(corner)
     bench.run(corner, "wakeup_dc", bench.deck("Culvet wake-up DC points at fixed codes", corner, body, control))
-    return codes
 
 
 def measure(corner):
     # Rows at fixed codes skip the trim search.
-    fixed = bench.codes_from_environment((None, None)) if bench.fixed_codes() else None
-    codes = points_at(corner, fixed) if fixed else search_codes(corner)
+    if bench.fixed_codes():
+        codes = bench.codes_from_environment((None, None))
+        points_at(corner, codes)
+    else:
+        codes = search_codes(corner)
 
     # replica against the core alone
     alone = read_point(corner, "alone.txt", codes, replica=False)

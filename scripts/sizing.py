@@ -10,6 +10,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.common import culvet_bench as bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CANDIDATES = ROOT / "scripts" / "sizing.toml"
 NOTES = ROOT / "doc" / "design_notes.md"
@@ -184,14 +188,6 @@ def tc_figures(folder, corner):
     return figures(sorted((folder / "runs" / f"tc_{corner}").glob("spec/tc/*/command.log")))
 
 
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(4)]
-
-
-def held(node, level):
-    return f"v{node} {node}_drive 0 {level:g}\nr{node} {node}_drive {node} 1k"
-
-
 def flat_macro(folder):
     """The body of culvet_analog at the top level, so that G and VB are deck nodes."""
     lines, inside = [], False
@@ -217,9 +213,8 @@ def probe_deck(folder, run, vccd, code_sets):
         "vdd vdd 0 1.5",
         f"vccd vccd 0 {vccd:g}",
         "vvss vss 0 0",
-        *(held(node, 0) for node in ("pd", "ren", "ben")),
-        *(held(f"t{array}_{bit}", level * vccd)
-          for array, code in zip((1, 2), first) for bit, level in enumerate(code_bits(code))),
+        *(bench.held_input(node, 0) for node in ("pd", "ren", "ben")),
+        *bench.held_codes(vccd, *first),
         flat_macro(folder),
         "xcap1 vref1 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         "xcap2 vref2 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
@@ -235,8 +230,7 @@ def probe_deck(folder, run, vccd, code_sets):
     stack = "@m.xcore.xm2.msky130_fd_pr__pfet_01v8[id]"
     bias = "@m.xcore.xm1.msky130_fd_pr__pfet_01v8[id]"
     for index, codes in enumerate(code_sets):
-        body += [*(f"alter vt{array}_{bit} dc={level * vccd:g}"
-                   for array, code in zip((1, 2), codes) for bit, level in enumerate(code_bits(code))),
+        body += [*bench.set_trim(1, codes[0], vccd), *bench.set_trim(2, codes[1], vccd),
                  f"save v(vref1) v(vref2) v(vb) v(g) i(vdd) {stack} {bias}",
                  "op",
                  f"let vref1_mv_{index} = v(vref1) * 1e3",

@@ -42,11 +42,11 @@ POINT_LEAST_CURRENT = 0.3e-9
 # codes 15/15 is the top), so both ceilings sit just above it. The current
 # ceiling holds for the core alone, not with the 32x replica joined.
 MOST_VREF2 = 0.70
+MOST_CORE_CURRENT = 0.4e-6
 
 # A dead state with VREF2 near 0.05 V and VREF1 at 0.21 V was seen in sizings
 # with L = 2 um diodes. The live VREF2 is 0.42 V at the lowest, ss, 0 C, 0/0.
 LEAST_VREF2 = 0.3
-MOST_CORE_CURRENT = 0.4e-6
 
 TRIM_PINS = {array: [f"t{array}_{bit}" for bit in range(4)] for array in (1, 2)}
 TRIM_LEVELS = [f"v({pin})" for array in (1, 2) for pin in TRIM_PINS[array]]
@@ -345,8 +345,9 @@ def trim_code(columns, array, vccd):
 def check_running(current, vref1, least_current, where, vref2=None, most_current=None):
     """Fail unless every point sits at the working operating point of the loop.
 
-    VREF2, where given, is held below MOST_VREF2, and the supply current below
-    most_current, where given (MOST_CORE_CURRENT with the replica off).
+    VREF2, where given, is held between LEAST_VREF2 and MOST_VREF2, and the
+    supply current below most_current, where given (MOST_CORE_CURRENT with the
+    replica off).
     """
     current = np.atleast_1d(np.asarray(current, dtype=float))
     vref1 = np.atleast_1d(np.asarray(vref1, dtype=float))

@@ -179,6 +179,14 @@ The wakeup bench at ss, 0 C with codes 0/0 rejected its DC point as the zero-cur
 
 Magic exits with status 0 after a Tcl error inside its script, so when the redrawn layout script failed on a name clash, make kept the old GDS and DRC and LVS ran on it. The layout rule now deletes the GDS before Magic runs, so a failed script leaves no file and the build stops.
 
+## The model kept the first core's trim weights
+
+After the narrower TRIM1 range landed, the model and its fit still computed K4 from M4 of 16 units with segments of 2, 4, 8 and 16, so every code but 0 would have been fitted against the wrong widths. Both now take M4 of 24 units with segments of 1, 2, 4 and 8 (model/culvet_model.sv and measure/model_fit.py, with the unit test of K4), and the model was refitted at every corner. The planted segment-weight fault now draws XM4T2 with 2 units instead of 4.
+
+## The model bench lost the canary's trip at ss_cold
+
+The model bench bisects the headroom canary's trip between 1.0 and 1.8 V. With the smaller canary the trip at ss_cold fell to about 0.91 V, so the bench stopped with "level stays above 0.8 down to 1.0125 V" and gave no parameters. The bisection now starts at 0.8 V and takes seven steps (3.9 mV).
+
 ## Rule misses in the denser core
 
 Packing the blocks side by side broke four rules on the way. The M7 tub band placed straight under the ratio tub broke the deep n-well and n-well spacings (dnwell.2, dnwell.3, nwell.7), so the M6 band now sits between the two tubs and every gap is computed from the well edges for its kind of transition. Gate contacts moved over the top gate track came too close to the p+ tap strip (licon.9) and now keep 0.9 um above it, and the thick-oxide kick units notched their tap strip (hvi.2a) until they got a 1.5 um tap clearance. Every contact column sits exactly 0.14 um from the gate metal1, and on the drain side the script computed 0.1399 um, which silently dropped the drain-side tap straps. The test now allows for rounding, which saved another 92 um2.
