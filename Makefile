@@ -18,7 +18,7 @@ test: rtl
 
 # Every configuration is run whole. SIGNOFF OPEN passes while what fails is
 # listed in signoff/pending; FAIL and ERROR stop the build.
-signoff: rtl
+signoff: rtl seq-cells
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
