@@ -29,7 +29,7 @@ signoff: rtl seq-cells
 
 # The shortest benches at the crossings of the specification's ranges, outside
 # CI. Results go to build/crossings/results.md.
-crossings: rtl
+crossings: rtl seq-cells
 	$(PYTHON) scripts/crossings.py
 
 # Wake-up against the TRIM1 code at tt and ss_cold, for the datasheet, outside

@@ -28,7 +28,7 @@ xtrim2 trim2_0 trim2_1 trim2_2 trim2_3 culvet_trim_code code={trim2} high={vccd}
 .probe i(xdut,15)
 
 .control
-save v(vccd) v(t1_3) v(vref_rdy) v(vref1) v(vref2) i(vdd) i(xdut:vccd)
+save v(vccd) v(t1_3) v(seq_t1_3) v(vref_rdy) v(vref1) v(vref2) i(vdd) i(xdut:vccd)
 save v(trim1_0) v(trim1_1) v(trim1_2) v(trim1_3) v(trim2_0) v(trim2_1) v(trim2_2) v(trim2_3)
 save v(t1_0) v(t1_1) v(t1_2) v(t2_0) v(t2_1) v(t2_2) v(t2_3)
 tran 0.5u 800u
@@ -44,7 +44,7 @@ let vref1_end_v = -1
 let vref2_end_v = -1
 let idd_avg_a = 1
 let iccd_avg_a = 1
-meas tran code_start_v find v(t1_3) at=5u
+meas tran code_start_v find v(seq_t1_3) at=25u
 meas tran rdy_rise_s when v(vref_rdy)=$&half_v rise=1 from=20u to=800u
 meas tran rdy_min_v min v(vref_rdy) from=510u to=800u
 meas tran vref1_end_v find v(vref1) at=800u
@@ -53,11 +53,12 @@ meas tran idd_avg_a avg i(vdd) from=600u to=800u
 meas tran iccd_avg_a avg i(xdut:vccd) from=600u to=800u
 
 * sequencer checks
-* The sequencer holds code 8 in reset, so T1Q_3 is high from the start unless
-* d_cosim never loaded the .vvp file (every output then stays at 0).
+* The sequencer's own T1Q_3, ahead of its isolation, holds the reset code's
+* high bit once its rail is up, 5 us after PD falls, unless d_cosim never
+* loaded the .vvp file (every output then stays at 0).
 let running = 1
 if code_start_v < half_v
-  echo "T1Q_3 is low in reset, the sequencer did not run, no figures"
+  echo "the sequencer's T1Q_3 is low in reset, the sequencer did not run, no figures"
   let running = 0
 end
 let code_errors = 0

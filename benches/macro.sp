@@ -31,7 +31,7 @@ rtrim2_3 high trim2_3 1k
 .include $ROOT/benches/common/sequencer.inc
 
 .control
-save v(vccd) v(t1_3) v(vref_rdy) v(vref1) v(vref2)
+save v(vccd) v(t1_3) v(seq_t1_3) v(vref_rdy) v(vref1) v(vref2)
 tran 0.5u 2000u
 
 let supply_v = v(vccd)[0]
@@ -39,12 +39,13 @@ let half_v = supply_v / 2
 let valid = 1
 
 * d_cosim check
-* The sequencer holds code 8 in reset, so T1Q_3 is high from the start unless
-* d_cosim never loaded the .vvp file (every output then stays at 0).
+* The sequencer's own T1Q_3, ahead of its isolation, holds the reset code's
+* high bit once its rail is up, 5 us after PD falls, unless d_cosim never
+* loaded the .vvp file (every output then stays at 0).
 let code_start_v = -1
-meas tran code_start_v find v(t1_3) at=5u
+meas tran code_start_v find v(seq_t1_3) at=25u
 if code_start_v < half_v
-  echo "T1Q_3 is low in reset, the sequencer did not run, no figures"
+  echo "the sequencer's T1Q_3 is low in reset, the sequencer did not run, no figures"
   let valid = 0
 end
 

@@ -46,7 +46,7 @@ PD_FALL = wakeup.PD_FALL
 RUN_PERIODS = 15.5
 
 SWEEP_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS]
-WAVES = ["v(vref1)", "v(vref2)", "v(pd)", "v(ben)", "v(loop_ok)", "v(t1_3)"]
+WAVES = ["v(vref1)", "v(vref2)", "v(pd)", "v(ben)", "v(loop_ok)", bench.SEQUENCER_T1Q3]
 TIMEOUT_PERIODS = 20
 
 
@@ -203,8 +203,7 @@ def time_constants(waves, finals, vccd):
         if not falls:
             raise bench.BenchError("PD never falls")
         pd_fall = falls[0]
-        if np.interp(pd_fall / 2, t, waves["v(t1_3)"]) < high:
-            raise bench.BenchError("T1Q_3 is low while PD is high, so the sequencer is not running")
+        bench.check_sequencer_running(t, waves, pd_fall, vccd)
         release = [time for time, direction in edges(t, waves["v(loop_ok)"], pd_fall, low, high) if direction > 0]
         boost = edges(t, waves["v(ben)"], pd_fall, low, high)
         if not release:

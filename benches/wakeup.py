@@ -18,7 +18,7 @@ SLOW_CORNER_RUN = 4e-3
 AFTER_READY = 150e-6
 
 DC_COLUMNS = ["v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS, "v(ren)", "v(ben)", "v(xdut.vb)"]
-WAVES = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(pd)", "v(ben)", "v(t1_3)", "v(loop_ok)", "v(xdut.vb)"]
+WAVES = ["v(vref1)", "v(vref2)", "v(vref_rdy)", "v(pd)", "v(ben)", bench.SEQUENCER_T1Q3, "v(loop_ok)", "v(xdut.vb)"]
 
 def operating_points(corner):
     """Control lines for the DC points at the corner supply, replica off and then joined."""

@@ -321,3 +321,21 @@ A reviewer with no part in the sizing ran the project's benches on the schematic
 Checked without a fault: the supply current at tt with codes 15/15 (21.8 nA on the idle bench); headroom at 1.5 V (ff_hot with 15/15 raises VREF_RDY at 467.8 us with the loop at 263 nA and 146 mV across the header, and at ss_cold M2 keeps 0.92 V and M5 keeps 198 mV at 8/8 and 149 mV at 0/0); the power-down current at ff_hot (0.27 nA, also with VCCD at 1.6 V); start-up at ss_cold (247 mV); line sensitivity at ss_cold and ff_hot (0.19 and 0.15 %/V); and the wake-up at tt (447.8 us, 264 us of margin) and at ss_cold with 15/15 (266 us of margin). The trim range also covers the corners and the mismatch draws. At ff_hot code 15 gives 76 ppm/C against 48 at the best code, and in eight draws the best code is 12 or 13, with code 15 at 80 to 88 ppm/C. At tt seven draws give best codes 7 or 8 at 119 to 124 ppm/C, so the 122 ppm/C floor sets the margin to 150, not the trim step (10 to 13 ppm/C near the best code). tau_VB at ss_cold works out at 83, 79 and 74 us for TRIM1 codes 1, 2 and 3 (C_VB taken as 0.925 pF), so the switch to 8 boost periods at code 3 matches the budget. The handover offset of the first mismatch draw at tt (0.40 % on VREF1, 0.45 % on VREF2) still leaves 268 us of margin, because the core's own modes at tt are now fast. The 0.3 % goal therefore fails no case at tt. At ss_cold it cannot be judged while RS1 stands.
 
 We agree that the wide sizing should not be chosen, though code 0 is not the deciding figure. Its best codes are 10, 13 and 14, so codes below about 5 are never needed and could take a longer boost. What decides it is tau_VB at its best code at ss_cold (74 us against 56 us), with RS1 showing that even 56 us is not enough, and ff_hot's best code at 14 of 15, which leaves no room for the spread of one code seen in the mismatch draws.
+
+Power-down of the whole macro
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - PD1
+     - ff_hot, PD high: the sequencer's cells leak 6.98 nA, so the macro draws 7.31 nA.
+     - high
+     - Switched sequencer rail, reset held until it is up, outputs isolated at reset values.
+     - ``pd_current``, ``pd_sequencer``, seqpower bench. Met.

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
-// Wake-up sequencer of the Culvet reference, supplied from VCCD.
-// After PD falls it waits for its own reset synchroniser, then runs the kick,
-// boost and tail phases for a fixed number of CLK periods and raises vref_rdy
-// from a flip-flop. The lowest TRIM1 codes, where the loop current is least,
-// get a longer boost. A dropout of loop_ok or a new trim code sends it back to
-// the kick phase, and the trim codes reach the analog only on the edge that
-// starts a kick.
+// Wake-up sequencer of the Culvet reference, on the rail that culvet_seqpwr
+// switches from VCCD. Its pd input is that block's SLEEP, which stays high
+// while PD is high or the rail is still coming up. After SLEEP falls it waits
+// for its own reset synchroniser, then runs the kick, boost and tail phases
+// for a fixed number of CLK periods and raises vref_rdy from a flip-flop. The
+// lowest TRIM1 codes, where the loop current is least, get a longer boost. A
+// dropout of loop_ok or a new trim code sends it back to the kick phase, and
+// the trim codes reach the analog only on the edge that starts a kick.
 module culvet_seq #(
     parameter int KICK_CYCLES  = 3,
     parameter int BOOST_CYCLES = 8,

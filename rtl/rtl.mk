@@ -28,23 +28,3 @@ rtl-check:
 clean-rtl:
 	rm -rf $(RTL_BUILD)
 
-# The sequencer on the kit's transistor netlists, for the power-down bench.
-# The flow's own synthesis maps it onto sky130_fd_sc_hd. The output loads
-# don't steer that mapping, so the loads file holds none.
-SEQ_BUILD := build/seq
-HD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SEQ_SYNTH := $(SEQ_BUILD)/work/results/sky130hd/culvet_seq/base/1_2_yosys.v
-
-.PHONY: seq-cells
-
-seq-cells: $(SEQ_BUILD)/culvet_seq_cells.spice
-
-$(SEQ_BUILD)/culvet_seq_cells.spice: $(RTL_SOURCES) flow/config.mk flow/culvet_seq.sdc scripts/seq_netlist.py rtl/rtl.mk
-	rm -rf $(SEQ_BUILD)
-	@mkdir -p $(SEQ_BUILD)
-	echo "# synthesis only: no output loads" > $(SEQ_BUILD)/loads.sdc
-	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp CULVET_FLOW_LOADS=$(abspath $(SEQ_BUILD))/loads.sdc \
-	    make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(SEQ_BUILD))/work synth \
-	    > $(SEQ_BUILD)/synth.log 2>&1 || { tail -n 20 $(SEQ_BUILD)/synth.log; exit 1; }
-	yosys -q -p "read_liberty -lib $(HD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog $(SEQ_SYNTH); write_json $(SEQ_BUILD)/culvet_seq.json"
-	$(PYTHON) scripts/seq_netlist.py $(SEQ_BUILD)/culvet_seq.json $(HD_CELLS)/spice/sky130_fd_sc_hd.spice $@

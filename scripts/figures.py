@@ -28,6 +28,7 @@ SWEEP_COLUMNS = ["temp-sweep", "v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *be
 
 # Electrical characteristics: row, parameter, condition, what was simulated
 MACRO = "transistors, core extracted"
+CELLS = MACRO + ", routed sequencer on the kit's cell netlists"
 ELECTRICAL = [
     ("vref1_tc", "VREF1 TC, box method", "best TRIM1 code, 1.8 V, 0 to 70 C", MACRO),
     ("vref2_tc", "VREF2 TC, box method", "best TRIM2 code, 1.8 V, 0 to 70 C", MACRO),
@@ -39,8 +40,12 @@ ELECTRICAL = [
     ("function_typical", "Worst error from 0.3 V and 0.6 V", "codes 8/8, after wake-up", MACRO),
     ("function_corners", "Worst error from 0.3 V and 0.6 V", "codes 8/8, after wake-up", MACRO),
     ("supply_current", "Supply current", "codes 15/15, clock stopped", MACRO),
-    ("pd_current", "Power-down current", "PD high", MACRO),
-    ("pd_current_lowvccd", "Power-down current", "PD high, VDD 1.95 V, VCCD 1.6 V", MACRO),
+    ("pd_current", "Power-down current, VDD and VCCD, sequencer included", "PD high, CLK stopped", CELLS),
+    ("pd_current_lowvccd", "Power-down current, VDD and VCCD, sequencer included",
+     "PD high, CLK stopped, VDD 1.95 V, VCCD 1.6 V", CELLS),
+    ("pd_sequencer", "Power-down current of the sequencer and its switch, VCCD", "PD high, CLK stopped", CELLS),
+    ("pd_sequencer_lowvccd", "Power-down current of the sequencer and its switch, VCCD",
+     "PD high, CLK stopped, VCCD 1.6 V", CELLS),
     ("pd_hold", "Highest output with PD high", "after a wake-up", MACRO),
     ("startup", "VREF1 after a start from zero current", "VDD ramped, PD low", MACRO),
     ("wakeup", "Wake-up", "PD falling to both outputs within 1 % and VREF_RDY", MACRO),
@@ -51,6 +56,11 @@ ELECTRICAL = [
     ("rdy_at_low_vdd_hot", "VREF_RDY rise", "VDD 1.5 V, codes 15/15", MACRO),
     ("rdy_clear_on_vdd_dip", "VREF_RDY clear or outputs within 1 % (1 = yes)", "20 us VDD dip to 0.9 V", MACRO),
     ("rdy_rerun_on_trim", "VREF_RDY rerun after a trim change (1 = yes)", "TRIM1 step after VREF_RDY", MACRO),
+    ("seq_reset_release", "VSEQ when the sequencer leaves reset, share of VCCD", "PD falling", CELLS),
+    ("seq_reset_outputs", "Sequencer outputs off their reset values", "until the first kick, and PD high", CELLS),
+    ("seq_first_kick", "PD falling to REPLICA_EN", "CLK from 10 us, 1 ns edges", CELLS),
+    ("seq_rail_droop", "Largest drop of VSEQ below VCCD", "sequencer running", CELLS),
+    ("seq_clamp", "PD rising to SLEEP rising", "CLK running", CELLS),
     ("gmin_independence", "Output change, gmin 1e-15 to 1e-17", "codes 8/8", MACRO),
     ("model_vref1", "Model against transistors, VREF1", "0 to 70 C, codes the fit did not use",
      "model and " + MACRO),

@@ -345,7 +345,7 @@ def wakeup_record(tau1, tau2, ready_pulses):
     return {
         "time": t,
         "v(pd)": VCCD - pulse(t, PD_FALL),
-        "v(t1_3)": pulse(t, 1 * US),
+        "v(seq_t1_3)": pulse(t, PD_FALL + 0.1 * US),
         "v(vref1)": np.where(running, FINAL1 * (1 - 0.5 * np.exp(-after / tau1)), 0.0),
         "v(vref2)": np.where(running, FINAL2 * (1 - 0.5 * np.exp(-after / tau2)), 0.0),
         "v(vref_rdy)": sum((pulse(t, *times) for times in ready_pulses), np.zeros_like(t)),
@@ -404,7 +404,14 @@ def test_wakeup_without_ready():
 
 def test_wakeup_without_sequencer():
     record = wakeup_record(50 * US, 40 * US, [(READY,)])
-    record["v(t1_3)"] = np.zeros_like(record["time"])
+    record["v(seq_t1_3)"] = np.zeros_like(record["time"])
+    with pytest.raises(BenchError, match="sequencer is not running"):
+        bench.wakeup_figures(record, FINAL1, FINAL2, VCCD)
+
+
+def test_wakeup_code_high_only_before_pd_falls():
+    record = wakeup_record(50 * US, 40 * US, [(READY,)])
+    record["v(seq_t1_3)"] = VCCD - pulse(record["time"], PD_FALL)
     with pytest.raises(BenchError, match="sequencer is not running"):
         bench.wakeup_figures(record, FINAL1, FINAL2, VCCD)
 

@@ -42,20 +42,23 @@ def test_loads_of_a_known_fragment():
 def schematic(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text()
-                              for cell in ("culvet_lvlshift", "culvet_core", "culvet_boost")))
+                              for cell in ("culvet_lvlshift", "culvet_core", "culvet_boost", "culvet_seqhdr",
+                                           "culvet_iso", "culvet_isoh")))
     return path
 
 
 def test_loads_of_the_schematic_macro(schematic):
-    """Each trim bit drives two level shifters (core and replica), each enable one."""
-    shifter = 8.3248 * (0.42 * 1 + 1 * 0.5) + 2 * 0.24491 * (0.42 + 1) + (8.1634 + 2 * 0.052489) * 0.42 * 1
+    """Each output drives one isolation gate, whose input wire is 2 fF."""
+    nfet = 8.3248 * 0.42 * 1 + 2 * 0.24491 * 0.42
+    low = nfet + 8.1634 * 0.42 * 1 + 2 * 0.052489 * 0.42
+    high = nfet + 8.1634 * 0.84 * 1 + 2 * 0.052489 * 0.84
     loads = flow.sequencer_loads(schematic)
-    assert loads["replica_en"].gate_f * 1e15 == pytest.approx(shifter, rel=1e-3)
-    assert loads["boost_en"].gate_f * 1e15 == pytest.approx(shifter, rel=1e-3)
-    for port in ("trim1_q[0]", "trim1_q[3]", "trim2_q[2]"):
-        assert loads[port].gate_f * 1e15 == pytest.approx(2 * shifter, rel=1e-3)
-        assert loads[port].gates == 6
-    assert loads["vref_rdy"].total_f * 1e15 == pytest.approx(20, rel=1e-9)
+    for port in ("replica_en", "boost_en", "vref_rdy", "trim1_q[0]", "trim2_q[2]"):
+        assert loads[port].gate_f * 1e15 == pytest.approx(low, rel=1e-3)
+        assert loads[port].wire_f * 1e15 == pytest.approx(2, rel=1e-9)
+        assert loads[port].gates == 2
+    for port in ("trim1_q[3]", "trim2_q[3]"):
+        assert loads[port].gate_f * 1e15 == pytest.approx(high, rel=1e-3)
 
 
 def test_load_lines_are_in_picofarads():

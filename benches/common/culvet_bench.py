@@ -442,6 +442,23 @@ def offset_pct(joined, alone):
     return 100 * (joined / alone - 1)
 
 
+# The sequencer's own T1Q_3, ahead of its isolation, and when to read it. The
+# isolation holds the pin T1Q_3 high with PD high whether or not d_cosim runs.
+SEQUENCER_T1Q3 = "v(seq_t1_3)"
+RESET_CODE_CHECK = 5e-6
+
+
+def check_sequencer_running(t, columns, pd_fall, vccd):
+    """Fail unless the sequencer drives its reset code 5 us after PD falls.
+
+    A d_cosim model that can't load its .vvp leaves every output at 0 without
+    an error, while a running sequencer resets T1Q_3 high and keeps it so until
+    its first kick, two CLK edges later at the soonest.
+    """
+    if np.interp(pd_fall + RESET_CODE_CHECK, t, columns[SEQUENCER_T1Q3]) < 0.7 * vccd:
+        raise BenchError("the sequencer's T1Q_3 is low after PD falls, so the sequencer is not running")
+
+
 def wakeup_figures(columns, final1, final2, vccd):
     """Wake-up figures of a transient with the sequencer, times in us."""
     t = columns["time"]
@@ -452,10 +469,7 @@ def wakeup_figures(columns, final1, final2, vccd):
             raise BenchError("PD never falls")
         pd_fall = falls[0]
 
-        # A d_cosim model that can't load its .vvp leaves every output at 0
-        # without an error, while a running sequencer resets T1Q_3 high.
-        if np.interp(pd_fall / 2, t, columns["v(t1_3)"]) < high:
-            raise BenchError("T1Q_3 is low while PD is high, so the sequencer is not running")
+        check_sequencer_running(t, columns, pd_fall, vccd)
 
         settled = []
         for name, final in (("v(vref1)", final1), ("v(vref2)", final2)):

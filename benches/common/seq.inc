@@ -1,4 +1,5 @@
 * culvet_seq_ana: wake-up sequencer in d_cosim between analog nets, with transistor output buffers
+* VCCD is the switched rail of culvet_seqpwr and PD its SLEEP.
 * The deck defines the model culvet_seq_vvp (d_cosim, simulation="ivlng").
 
 * output buffer, two inverters on VCCD

@@ -17,11 +17,16 @@ VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carry
   |                           to VREF1/VREF2 while BOOST_EN)      |
   +------^-------------^----------------^----------------+--------+
          PD   REPLICA_EN, BOOST_EN    T1Q, T2Q           | LOOP_OK
-  +------+-------------+----------------+----------------v--------+
-  |  culvet_seq (VCCD): reset synchroniser, kick / boost / tail,  +--> VREF_RDY
+  +------+-------------+----------------+----------------|--------+
+  |  culvet_seqpwr (VCCD): header to VSEQ, rail sense, SLEEP,     +--> VREF_RDY
+  |  output isolation at the reset values, CLK receiver           +<-- PD, CLK
+  +------+-------------^----------------^----------------|--------+
+         | SLEEP, CLKS, VSEQ  outputs   |                |
+  +------v-------------+----------------+----------------v--------+
+  |  culvet_seq (VSEQ): reset synchroniser, kick / boost / tail,  |
   |  trim registers, VREF_RDY flip-flop                           |
-  +------^-------------^----------------^-------------------------+
-         PD           CLK         TRIM1[3:0], TRIM2[3:0]
+  +--------------------------------^------------------------------+
+                         TRIM1[3:0], TRIM2[3:0]
 ```
 
 ## Results
@@ -53,7 +58,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 Each command installs what it needs on a fresh machine (`make` from Debian, the Python packages from `requirements.txt`), then runs:
 
 ```
-bash scripts/culvet.sh signoff    # build the sequencer and the core's GDS, then run signoff on every configuration in signoff/
+bash scripts/culvet.sh signoff    # build the sequencer, its routed netlist on the kit's cells and the core's GDS, then run signoff on every configuration in signoff/
 bash scripts/culvet.sh test       # unit tests of the measurements, the benches' helpers, the model fit, the flow bench and the sequencer
 ```
 
@@ -65,7 +70,8 @@ The sign-off of signoff/culvet.toml runs every bench at the three corners, the m
 | `make sizing` | candidate sizings of the core on the schematic (scripts/sizing.toml), one table into doc/design_notes.md; one to two hours |
 | `make wakeup-codes` | the wake-up against the TRIM1 code at tt and ss_cold (build/wakeup_codes/results.md, recorded in the datasheet), about 15 minutes |
 | `make wakeup-mismatch` | ten fixed-seed mismatch samples of the wake-up at ss_cold (recorded in the design notes) |
-| `make flow` | the sequencer's flow alone into build/flow/, about 90 s |
+| `make flow` | the sequencer's flow alone into build/flow/, about 100 s |
+| `make seq-cells` | the routed sequencer of `make flow` as a SPICE netlist of the kit's cells (build/seq/), which the pd and seqpower benches simulate; `make signoff` builds it |
 | `make -j3 model-params` | refits the model at every corner and rewrites model/culvet_model_params.svh |
 | `make model-records` | the 16 by 16 trim table over temperature and 300 random wake-ups at each corner, on the model (recorded in doc/model.md) |
 | `python3 scripts/figures.py` | the datasheet's electrical table, trim table and plots from the files of the last whole run in build/signoff/culvet; it needs matplotlib (`python3 -m pip install matplotlib`) |
@@ -74,7 +80,7 @@ The sign-off of signoff/culvet.toml runs every bench at the three corners, the m
 
 | Path | Content |
 |---|---|
-| cells/ | hand-written SPICE: culvet_core, culvet_startup, culvet_pd, culvet_boost, culvet_lvlshift, and culvet_analog that wires them |
+| cells/ | hand-written SPICE: culvet_core, culvet_startup, culvet_pd, culvet_boost, culvet_lvlshift, and culvet_analog that wires them; culvet_seqhdr, culvet_iso, culvet_isoh, and culvet_seqpwr that wires them, for the sequencer's switched rail |
 | rtl/culvet_seq.sv | wake-up sequencer and its d_cosim wrapper |
 | model/ | real-number model of the macro, its committed parameters, the records' testbenches |
 | flow/ | OpenROAD flow configuration, constraints and script for the sequencer |

@@ -33,7 +33,7 @@ Each bench runs at the corner's own VDD, VCCD and temperature (`--at vdd=... --a
 | core | spread | operating point of both outputs |
 | core | gmin | change of the outputs from gmin 1e-15 to 1e-17 |
 | start-up | startup | start from the zero-current state and after a VDD dip |
-| power-down | pd | VDD current by leaf and VCCD current with PD high |
+| power-down | pd | VDD current by leaf and VCCD current with PD high, of the analog blocks alone in this run (the bench now adds the sequencer on the kit's cells and its switch) |
 | boost and sequencer | idle | wake-up to VREF_RDY, then VDD and VCCD current with CLK stopped |
 
 The wakeup bench, which times the boost against the 1% settling of both outputs, was not run here because it takes several minutes per corner and searches its own codes.

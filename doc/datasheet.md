@@ -6,7 +6,7 @@ Culvet gives two references to the sleep domain of a microcontroller on SKY130: 
 
 VREF1 is the gate-source difference of a thick-oxide NMOS (M6) and a group of thin-oxide NMOS (M4) that carry the same current in a self-biased loop with neither amplifier nor resistor. The threshold gap between the two device types falls with temperature and cancels the PTAT term m V_T ln K4 of the thin devices, whose width ratio K4 TRIM1 sets. M4 sits in its own p-well with its body on VREF1. A PMOS mirror copies the loop current IA into two stacked diode-connected NMOS, which give VREF2; TRIM2 sets that mirror's ratio N.
 
-The loop settles slowly, because its current is a few nanoamperes and each output carries 5 pF. A replica of the core at 32 times its width is joined to the outputs during wake-up, so they charge quickly without any change of current density. A kick starts the loop from its zero-current state, with extra mirror legs into VB and VREF2, and releases once both VREF1 and VREF2 are near their final values. A headroom canary and the kick's own state give loop_ok, which tells the sequencer that the loop runs. The sequencer (culvet_seq, on VCCD) counts CLK periods for the kick, the boost with the replica joined and a short tail, registers the trim codes, and raises VREF_RDY from a flip-flop.
+The loop settles slowly, because its current is a few nanoamperes and each output carries 5 pF. A replica of the core at 32 times its width is joined to the outputs during wake-up, so they charge quickly without any change of current density. A kick starts the loop from its zero-current state, with extra mirror legs into VB and VREF2, and releases once both VREF1 and VREF2 are near their final values. A headroom canary and the kick's own state give loop_ok, which tells the sequencer that the loop runs. The sequencer (culvet_seq) counts CLK periods for the kick, the boost with the replica joined and a short tail, registers the trim codes, and raises VREF_RDY from a flip-flop. It runs on VSEQ, a rail that a header in culvet_seqpwr switches from VCCD, so with PD high its cells draw only the header's leakage. Isolation gates on VCCD hold its outputs at their reset values (VREF_RDY, REPLICA_EN and BOOST_EN low, codes 8/8) while PD is high and until VSEQ is back up, and the sequencer leaves reset only then.
 
 ## Pins
 
@@ -25,7 +25,7 @@ The loop settles slowly, because its current is a few nanoamperes and each outpu
 
 ## Operation
 
-With PD high every branch is off, both outputs are held at ground and VREF_RDY is low. When PD falls, the kick charges the outputs to near their final value and releases within 45 us at ss, 0 C and 1.5 V (less at the other corners and at higher supply). After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase. TRIM1 codes 0 to 2, where the loop current is least, get a boost of ten periods, so VREF_RDY rises on the 17th edge (at most 519 us). The table under Trim gives the wake-up against the TRIM1 code.
+With PD high every branch is off, both outputs are held at ground, VREF_RDY is low and the sequencer's rail is off. The power-down current in the table below covers VDD and VCCD together, with the sequencer's cells on transistors. When PD falls, VSEQ is back up within about 30 ns, and the kick charges the outputs to near their final value and releases within 45 us at ss, 0 C and 1.5 V (less at the other corners and at higher supply). After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase. TRIM1 codes 0 to 2, where the loop current is least, get a boost of ten periods, so VREF_RDY rises on the 17th edge (at most 519 us). The table under Trim gives the wake-up against the TRIM1 code.
 
 After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply that sits below 0.9 to 1.33 V (depending on the corner and codes), a fast dip of about 0.6 V below the supply that VDD had before it, or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge. A trim change during the kick phase restarts the kick, so VREF_RDY then comes up to one kick phase later.
 
@@ -125,6 +125,6 @@ model/culvet_model.sv is a timed real-number model of the macro for chip simulat
 
 ## Area
 
-The drawn core with both trim arrays, the kick legs and its level shifters covers 12,155 um2, 114.2 by 106.5 um (the bounding box that layout/culvet_core.tcl prints, drawn on commit c8c18ea, where `signoff run signoff/culvet_core.toml` passes DRC, LVS and the core's TC row), against 10,800 um2 for the core of the reference design. The replica, start-up and power-down blocks and the two 5 pF loads are not drawn. The replica has about 34,200 um2 of gate against the core's 1,069 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.12 mm2, dominated by the replica. This is an estimate, not a drawn figure.
+The drawn core with both trim arrays, the kick legs and its level shifters covers 12,155 um2, 114.2 by 106.5 um (the bounding box that layout/culvet_core.tcl prints, drawn on commit c8c18ea, where `signoff run signoff/culvet_core.toml` passes DRC, LVS and the core's TC row), against 10,800 um2 for the core of the reference design. The replica, start-up and power-down blocks, the sequencer's switch and the two 5 pF loads are not drawn. The replica has about 34,200 um2 of gate against the core's 1,069 um2. Taking its layout at about three times its gate area (its devices are large arrays of the core's units), adding the core and two 5 pF MIM loads of 2,500 um2 each, the macro is estimated at about 0.12 mm2, dominated by the replica. This is an estimate, not a drawn figure.
 
 ![Drawn core, made by layout/plot_layout.py from the GDS that layout/culvet_core.tcl writes](figures/culvet_core_layout.png)

@@ -160,6 +160,18 @@ The dip detector above took over the fast trip, so the canary's own mirror could
 
 The loop_ok NAND ran on VCCD with PMOS gates driven from VDD-level signals, so with VDD at 1.5 V and VCCD at 1.95 V each PMOS saw 0.45 V of gate drive. The NAND now runs on VDD, and a cross-coupled latch on VCCD with only NMOS gates in the VDD domain takes the result across. A latch alone would hold loop_ok high with VDD gone, so a long-channel VCCD inverter on VDD itself pulls the latch to "not ready" once VDD falls below about 0.5 V. The VCCD current in power-down at ff, 70 C, VDD 1.5 V and VCCD 1.95 V fell from 0.78 to 0.07 nA.
 
+## The sequencer leaked 7 nA in power-down
+
+The power-down row counts the whole macro, but the pd bench read only the VDD current of the analog blocks (0.27 nA at ff_hot). The sequencer stayed powered from VCCD with PD high. On the kit's transistor netlists, held in reset with CLK stopped, the flow's 126 synthesised cells (39 flip-flops) drew 6.98 nA at ff, 70 C and VCCD 1.95 V, and 3.90 nA at 1.6 V, so the macro drew 7.31 nA against 2 nA. The pd bench now simulates the routed sequencer on the kit's cells together with the analog blocks and adds the VDD and VCCD currents.
+
+The sequencer now runs on VSEQ, a rail that culvet_seqpwr switches from VCCD. A high-threshold PMOS header (40/0.35) turns off with PD. A rail sense holds SLEEP, which is the sequencer's reset, high until VSEQ is close to VCCD. Isolation gates on VCCD hold the eleven outputs at their reset values while SLEEP is high: VREF_RDY, REPLICA_EN, BOOST_EN and the low code bits low, and the top bit of each code high, which gives codes 8/8. SLEEP rises with PD, so the outputs are clamped before the rail decays. A two-inverter receiver on VCCD squares up the host's CLK edge before it enters the clock tree on VSEQ. With `signoff sim signoff/culvet.toml pd --corner ff_hot` (core extracted, other blocks and the switch from their schematics, the routed sequencer on the kit's cells), the whole macro draws 0.374 nA with PD high, of which the sequencer and its switch draw 0.043 nA, and 0.343 and 0.026 nA with VCCD at 1.6 V.
+
+The first version of that receiver had a minimum-length PMOS, which is off with CLK low and leaked 50.5 nA at ff_hot. Its devices are now long or high-threshold. Without decoupling, VSEQ fell 120 mV at a CLK edge at tt with the 40 um header, because the clock tree draws its charge within a fraction of a nanosecond, and 2.5 pF still left 96 to 173 mV over the corners. The rail now carries 10 pF of MOS capacitance, which holds no voltage in power-down. The seqpower bench (`signoff sim signoff/culvet.toml seqpower --corner C`, core extracted, the routed sequencer on the kit's cells) gives, at tt, ss_cold and ff_hot, a drop of 52, 47 and 72 mV at a CLK edge, SLEEP releasing the reset 21, 31 and 17 ns after PD falls with VSEQ at 99.2 to 99.5 % of VCCD, the first kick at 81.5 us as in the RTL, and the clamp 6 to 10 ns after PD rises.
+
+## The sequencer's cells kicked half a period early
+
+The first transients of the sequencer's cells on the switched rail raised REPLICA_EN on a falling CLK edge, half a period early, at ss_cold and ff_hot. The run took steps of 6 to 10 ns across the 20 ns CLK edge of the other benches, so the master and slave latches of a flip-flop settled within one step, and the first synchroniser stage took its input on the falling edge. Tighter truncation control (trtol = 1) and Gear integration gave the same result, and a 5 ns step limit had not finished 30 us after four minutes. With 1 ns CLK edges, as from a host's clock buffer, the steps stay short through each edge and the first kick falls on the third rising edge after PD falls at every corner, so the seqpower bench drives CLK that way.
+
 ## Deep n-well leakage dragged the loop to zero current
 
 The kit's deep n-well to substrate diode leaks about 28 pA at 70 C for a 900 um2 tub (tt). With the M4 tub's diode on VREF1, the wakeup bench's trim search at tt fell into the zero-current state at TRIM1 code 0 and 70 C, and the best-code TC at tt rose from 31 to 54 ppm/C. On VREF2 together with the p-well diode, the operating point would not converge. Magic extracts the tubs as plain capacitance (0.53 pF from VREF1 to VSS for the drawn 4,419 um2 M4 tub), so the extracted core carries their capacitance but not their leakage. The replica's junction diodes are in culvet_boost. The leakage of the core's tubs is not in any simulation and is listed as open.
@@ -205,12 +217,12 @@ The binding rows and what limits each. Figures from `signoff run signoff/culvet.
 | Supply current at 15/15 | 25 nA | 21.8 nA, tt | 13 % | the stack share of 1.5 that the wake-up needs |
 | Output levels at 8/8, tt | 10 % | 9.67 %, tt | 3 % | VREF2 at 542 mV, set by M7 at the density that the stack share leaves |
 | Wake-up | 500 us | 448 us at tt and ff_hot, 704 us at ss_cold | missed at ss_cold | VREF1 1 % low at the handover at ss_cold (see the wake-up notes) |
-| Power-down current | 2 nA | 0.27 nA, ff_hot | 86 % | the core's and the replica's off-state leakage |
+| Power-down current, VDD and VCCD, sequencer included | 2 nA | 0.374 nA, ff_hot (from the pd bench run in the note on the sequencer's leakage) | 81 % | the core's and the replica's off-state leakage; the switched sequencer adds 0.043 nA |
 | VREF1 supply rejection (stretch) | 40 dB | 38.0 dB, ss_cold | missed | the drawn core's coupling from VDDM to VB (13 fF) with the faster, denser layout |
 
 ## Sequencer flow
 
-The stock flow routes culvet_seq on sky130hd in about 55 s (156 cells in the final netlist, 2,029 um2 at 59 % of a 60 um square core), and `benches/flow.py` takes about 90 s in all. The loads on the analog pins come from the netlist that signoff writes: with the drawn core each trim bit carries 23.7 fF of gate (two level shifters, core and replica) and 13 to 29 fF of extracted wiring, each enable 11.8 fF, and VREF_RDY the 20 fF next-stage load of the testbench. At 32.768 kHz every clocked path has about 20.5 us of setup slack, so the worst setup figure (4.2 ns at the slow library) is the 5 ns bound on loop_ok, which is kept in place of a full false path. The worst hold figure (0.16 ns at the fast library) is a removal check from PD.
+The stock flow routes culvet_seq on sky130hd in about 55 s (156 cells in the final netlist, 2,029 um2 at 59 % of a 60 um square core), and `benches/flow.py` takes about 90 s in all. The loads on the sequencer's outputs come from the netlist that signoff writes. Each output drives one isolation gate of culvet_seqpwr, 7.2 fF of gate (10.6 fF for the top bit of each code) and 2 fF of wire, and the isolation gates on VCCD drive the level shifters of core and replica and the 20 fF next-stage load on VREF_RDY. At 32.768 kHz every clocked path has about 20.5 us of setup slack, so the worst setup figure (4.2 ns at the slow library) is the 5 ns bound on loop_ok, which is kept in place of a full false path. The worst hold figure (0.16 ns at the fast library) is a removal check from PD.
 
 ### loop_ok left an unconstrained endpoint
 
