@@ -1,6 +1,6 @@
 # Culvet
 
-Culvet is an always-on dual-output subthreshold voltage reference for the sleep domain of a microcontroller on SKY130. VREF1 (about 0.27 V) serves a brown-out comparator and VREF2 (about 0.54 V) a low-power ADC. The macro draws 10 to 22 nA from VDD at 27 C, has a power-down pin, two 4-bit trims and a wake-up sequencer that raises VREF_RDY once both outputs have settled.
+Culvet is an always-on dual-output subthreshold voltage reference for the sleep domain of a microcontroller on SKY130. VREF1 (about 0.27 V) serves a brown-out comparator and VREF2 (about 0.54 V) a low-power ADC. The macro draws 10 to 22 nA from VDD at 27 C on typical transistors, has a power-down pin, two 4-bit trims and a wake-up sequencer that raises VREF_RDY once both outputs have settled.
 
 VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carrying the same current, in a self-biased loop with neither amplifier nor resistor. The threshold gap between the two devices cancels the PTAT term of the thin device, which is the technique of "A Nano-Watt Dual-Output Subthreshold CMOS Voltage Reference" (Lin, Wang, Lu and Zhan, IEEE Open Journal of Circuits and Systems, 2020, section II). VREF2 is the loop current mirrored into two stacked diode-connected NMOS. A replica of the core at 32 times its width joins the outputs during wake-up, so the 5 pF loads charge fast without changing any current density.
 

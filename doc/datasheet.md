@@ -1,6 +1,6 @@
 # Culvet datasheet
 
-Culvet gives two references to the sleep domain of a microcontroller on SKY130: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.54 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 10 to 22 nA, has a power-down pin and two 4-bit trims, and raises VREF_RDY once both outputs have settled after power-down.
+Culvet gives two references to the sleep domain of a microcontroller on SKY130: VREF1 near 0.27 V for a brown-out comparator and VREF2 near 0.54 V for a low-power ADC. It runs from a 1.5 to 1.95 V analog supply at 10 to 22 nA at 27 C on typical transistors, has a power-down pin and two 4-bit trims, and raises VREF_RDY once both outputs have settled after power-down.
 
 ## Design
 
@@ -27,7 +27,7 @@ The loop settles slowly, because its current is a few nanoamperes and each outpu
 
 With PD high every branch is off, both outputs are held at ground, VREF_RDY is low and the sequencer's rail is off. The power-down current in the table below covers VDD and VCCD together, with the sequencer's cells on transistors. When PD falls, VSEQ is back up within about 30 ns, and the kick charges the outputs to near their final value and releases within 45 us at ss, 0 C and 1.5 V (less at the other corners and at higher supply). After two CLK periods of synchronisation the sequencer starts the replica for a three-period kick phase, joins it to the outputs for eight periods and waits one more before it raises VREF_RDY on the 15th CLK edge after PD falls (at most 458 us). The trim codes are sampled and handed to the analog on the edge that starts the kick phase. TRIM1 codes 0 to 2, where the loop current is least, get a boost of ten periods, so VREF_RDY rises on the 17th edge (at most 519 us). The table under Trim gives the wake-up against the TRIM1 code.
 
-After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply that sits below 0.9 to 1.33 V (depending on the corner and codes), a fast dip of about 0.6 V below the supply that VDD had before it, or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge. A trim change during the kick phase restarts the kick, so VREF_RDY then comes up to one kick phase later.
+After VREF_RDY, a change of either trim code clears VREF_RDY on the edge that loads the new code and reruns the kick, boost and tail phases, so the outputs move only while VREF_RDY is low. A supply that sits below 0.9 to 1.33 V (depending on the corner and codes), a fast dip of about 0.6 V below the supply that VDD had before it, or a loss of the loop, pulls loop_ok low, which clears VREF_RDY at once, without a clock, and restarts the sequence at the next CLK edge. When VDD falls below 1.5 V, the outputs can move by more than 1 % before VREF_RDY clears. A trim change during the kick phase restarts the kick, so VREF_RDY then comes up to one kick phase later.
 
 The host must keep two rules:
 - Hold PD high while VDD and VCCD ramp.
@@ -61,7 +61,7 @@ Figures from `signoff run signoff/culvet.toml` on commit c8c18ea.
 | VREF_RDY edges in one wake-up | best codes | at least 1, at most 1 | 1 | 1 | 1 | edges | transistors, core extracted |
 | Wake-up | VDD 1.95 V | at most 500 |  | 827 |  | us | transistors, core extracted |
 | VREF_RDY rise | VDD 1.5 V, codes 15/15 | at most 505 |  |  | 468 | us | transistors, core extracted |
-| VREF_RDY clear or outputs within 1 % (1 = yes) | 20 us VDD dip to 0.9 V | at least 1 | 1 | 1 | 1 | flag | transistors, core extracted |
+| VREF_RDY cleared during a 20 us VDD dip to 0.9 V (1 = yes) | PD low, VREF_RDY high | at least 1 | 1 | 1 | 1 | flag | transistors, core extracted |
 | VREF_RDY rerun after a trim change (1 = yes) | TRIM1 step after VREF_RDY | at least 1 | 1 | 1 | 1 | flag | transistors, core extracted |
 | Output change, gmin 1e-15 to 1e-17 | codes 8/8 | at most 0.1 | 0.00145 | 0.00989 | 0.000144 | mV | transistors, core extracted |
 | Model against transistors, VREF1 | 0 to 70 C, codes the fit did not use | at most 0.5 | 0.152 | 0.0911 | 0.162 | mV | model and transistors, core extracted |
