@@ -26,10 +26,8 @@ def circuit(corner, codes, macro):
     if not SEQUENCER_CELLS.is_file():
         raise bench.BenchError(f"{SEQUENCER_CELLS}: no such file (make seq-cells)")
     lines = [f"vdd vdd 0 {corner.vdd:g}", f"vccd vccd 0 {corner.vccd:g}", "vseq vccd vccd_seq 0",
-             bench.held_input("pd", corner.vccd), bench.held_input("clk", 0)]
-    for array, code in zip((1, 2), codes):
-        lines += [bench.held_input(f"trim{array}_{bit}", level * corner.vccd)
-                  for bit, level in enumerate(bench.code_bits(code))]
+             bench.held_input("pd", corner.vccd), bench.held_input("clk", 0),
+             *bench.held_codes(corner.vccd, *codes, prefix="trim")]
     return "\n".join(lines + [macro, bench.include("sequencer_cells.inc")])
 
 

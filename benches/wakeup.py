@@ -65,9 +65,7 @@ def sources_and_macro(corner, codes):
         f"vclk clk_drive 0 pulse(0 {high:g} 10u {EDGE:g} {EDGE:g} {CLK_PERIOD / 2 - EDGE:g} {CLK_PERIOD:g})",
         "rclk clk_drive clk 1k",
     ]
-    for array, code in zip((1, 2), codes):
-        lines += [bench.held_input(f"trim{array}_{bit}", level * high)
-                  for bit, level in enumerate(bench.code_bits(code))]
+    lines += bench.held_codes(high, *codes, prefix="trim")
 
     # The macro and its loads come first, as in the DC deck, so that both runs
     # draw the same mismatch for them.

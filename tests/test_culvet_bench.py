@@ -82,11 +82,12 @@ def test_dc_circuit_holds_codes():
     assert text.endswith(bench.include("macro.inc"))
 
 
-def test_dc_circuit_power_down_and_own_macro():
-    text = bench.dc_circuit(1.95, 1.6, pd=1, macro="* other macro")
-    assert "vpd pd_drive 0 1.6\n" in text
-    assert text.endswith("* other macro")
-    assert "culvet_analog" not in text
+def test_host_codes_on_the_sequencer_pins():
+    lines = bench.held_codes(1.6, 5, 12, prefix="trim")
+    assert lines[0] == "vtrim1_0 trim1_0_drive 0 1.6\nrtrim1_0 trim1_0_drive trim1_0 1k"
+    assert "vtrim1_1 trim1_1_drive 0 0\nrtrim1_1 trim1_1_drive trim1_1 1k" in lines
+    assert "vtrim2_3 trim2_3_drive 0 1.6\nrtrim2_3 trim2_3_drive trim2_3 1k" in lines
+    assert len(lines) == 8
 
 
 # Shared include files

@@ -144,19 +144,20 @@ def include(name):
     return source_text(COMMON / name).replace("$ROOT", str(ROOT))
 
 
-def held_codes(vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE):
-    """Both trim codes held on the pins t1_0 to t2_3 at VCCD levels."""
-    return [held_input(pin, bit * vccd)
+def held_codes(vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE, prefix="t"):
+    """Both trim codes held at VCCD levels on the analog pins t1_0 to t2_3, or with prefix "trim" on the
+    sequencer's host pins trim1_0 to trim2_3."""
+    return [held_input(f"{prefix}{array}_{bit}", level * vccd)
             for array, code in ((1, trim1), (2, trim2))
-            for pin, bit in zip(TRIM_PINS[array], code_bits(code))]
+            for bit, level in enumerate(code_bits(code))]
 
 
-def dc_circuit(vdd, vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE, pd=0, macro=None):
+def dc_circuit(vdd, vccd, trim1=DEFAULT_CODE, trim2=DEFAULT_CODE):
     """The macro with fixed inputs and the replica off, for DC analyses."""
-    lines = [f"vdd vdd 0 {vdd:g}", f"vccd vccd 0 {vccd:g}", held_input("pd", pd * vccd)]
+    lines = [f"vdd vdd 0 {vdd:g}", f"vccd vccd 0 {vccd:g}", held_input("pd", 0)]
     lines += [held_input(node, 0) for node in ("ren", "ben")]
     lines += held_codes(vccd, trim1, trim2)
-    return "\n".join(lines + [include("macro.inc") if macro is None else macro])
+    return "\n".join(lines + [include("macro.inc")])
 
 
 # Supply current by leaf
