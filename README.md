@@ -31,7 +31,7 @@ VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carry
 
 ## Results
 
-Figures from `signoff run signoff/culvet.toml` on commit c8c18ea, run by .ci/run on a clean clone (SIGNOFF OPEN, 24 of 31 rows, planted faults 3 of 3; 47 minutes), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The datasheet in doc/ has every row at every corner, the trim table and the curves.
+Figures from `signoff run signoff/culvet.toml` on commit c8c18ea, run by .ci/run on a clean clone (SIGNOFF OPEN, 24 of 31 rows, planted faults 3 of 3; 47 minutes), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The power-down row comes from `signoff run signoff/culvet.toml` on commit 6ad628a by .ci/run on a clean clone, where the whole macro with PD high, from VDD and VCCD together and with the routed sequencer on the kit's transistor netlists, draws 0.374 nA at ff_hot (0.343 nA with VCCD at 1.6 V), of which the sequencer and its switch draw 0.043 nA. That run took 125 minutes on eight cores, more than the 120 that CI allows, and ten runs of the tc and wakeup benches stopped at signoff's 30-minute limit for one bench run, so it gives no complete table. The datasheet in doc/ has every row at every corner, the trim table and the curves.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -40,7 +40,7 @@ Figures from `signoff run signoff/culvet.toml` on commit c8c18ea, run by .ci/run
 | VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.47 % | tt |
 | VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.189 %/V | ss_cold |
 | Supply current, codes 15/15, clock stopped | at most 25 nA | 21.8 nA | tt |
-| Power-down current | at most 2 nA | 0.27 nA | ff_hot |
+| Power-down current, VDD and VCCD, sequencer's cells on transistors | at most 2 nA | 0.374 nA (run of commit 6ad628a) | ff_hot |
 | Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 us at tt and ff_hot, 704 us at ss_cold | |
 | Model against transistors, VREF1, 0 to 70 C | at most 0.5 mV | 0.16 mV | ff_hot |
 | Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus |

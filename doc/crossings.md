@@ -75,3 +75,16 @@ The gmin bench now gives a figure at every crossing, at most 0.047 mV (ss_cold_h
 At the ss crossings the startup bench ends 530 us after the VDD dip with VREF1 still 5 to 8 % above the spread bench's operating point at the same codes (290.5 mV against 273.2 mV at ss_cold, 9/8), which is the slow loop mode of finding RV2. The bench only asks for 200 mV, so it passes.
 
 The supply row (at most 25 nA) belongs to tt alone, but signoff sim judges it at every corner that it is asked for. Five of the thirteen non-zero exits are idle runs at 70 C where that row shows as missed (28 to 260 nA), which is no failure of the specification. The others are the six pd runs at the ss crossings at 1.5 V and the startup and idle runs at ff_hot_low with codes 15/15 described above.
+
+## Power-down with the sequencer's switch
+
+The sequencer's switch (culvet_seqpwr) came after that run, so its shortest bench, pd, was run again at the four crossings on commit dae5a6f, with host codes 15/15 (the sequencer hands code 8/8 to the analog blocks in reset), using `signoff sim scripts/crossings.toml pd --corner C --samples 0 -j 1` with the crossing's VDD, VCCD and temperature. The routed sequencer is on the kit's cells, the core extracted and the other blocks schematic.
+
+| Crossing | Whole macro | Sequencer and switch | Exit |
+|---|---|---|---|
+| ss_cold_high | 0.135 nA | 0.0018 nA | 0 |
+| ff_hot_low | 0.236 nA | 0.043 nA | 0 |
+| ff_hot_cap_high | 0.374 nA | 0.043 nA | 0 |
+| ss_cold_cap_low | no figure | no figure | 1 |
+
+At ss_cold_cap_low the leaves still miss the analog blocks' VDD current by 1.6 % on 5.9 pA, as in the run above.

@@ -172,6 +172,10 @@ The first version of that receiver had a minimum-length PMOS, which is off with 
 
 The first transients of the sequencer's cells on the switched rail raised REPLICA_EN on a falling CLK edge, half a period early, at ss_cold and ff_hot. The run took steps of 6 to 10 ns across the 20 ns CLK edge of the other benches, so the master and slave latches of a flip-flop settled within one step, and the first synchroniser stage took its input on the falling edge. Tighter truncation control (trtol = 1) and Gear integration gave the same result, and a 5 ns step limit had not finished 30 us after four minutes. With 1 ns CLK edges, as from a host's clock buffer, the steps stay short through each edge and the first kick falls on the third rising edge after PD falls at every corner, so the seqpower bench drives CLK that way.
 
+## CI took 125 minutes on eight cores (open)
+
+`bash .ci/run` on a clean clone of commit 6ad628a took 7516 s on this eight-core machine, against CI's 120 minutes and the 47 minutes of the earlier run of commit c8c18ea, and signoff/culvet.toml ended in SIGNOFF FAIL because ten runs of the tc and wakeup benches (ss_cold and six of the tt mismatch samples) stopped at signoff's 30-minute limit for one bench run. The spec check alone held 800 minutes of bench runs. About 40 of them are trim searches of 32 temperature sweeps on the extracted core, each taking 16 to over 30 minutes with all cores busy, and a single sweep at ss_cold ran 12,772 Newton iterations for its 15 points, with gmin stepping at several of them. The sequencer's pd and seqpower runs, with their faults, add about 25 minutes of bench runs, and its routed netlist 2 minutes of flow before the sign-off. The tc and wakeup benches now have 60 minutes for one run, which removes the time-outs but not the length of the run; a shorter trim search or faster DC convergence is still needed.
+
 ## Deep n-well leakage dragged the loop to zero current
 
 The kit's deep n-well to substrate diode leaks about 28 pA at 70 C for a 900 um2 tub (tt). With the M4 tub's diode on VREF1, the wakeup bench's trim search at tt fell into the zero-current state at TRIM1 code 0 and 70 C, and the best-code TC at tt rose from 31 to 54 ppm/C. On VREF2 together with the p-well diode, the operating point would not converge. Magic extracts the tubs as plain capacitance (0.53 pF from VREF1 to VSS for the drawn 4,419 um2 M4 tub), so the extracted core carries their capacitance but not their leakage. The replica's junction diodes are in culvet_boost. The leakage of the core's tubs is not in any simulation and is listed as open.
