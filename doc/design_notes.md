@@ -174,7 +174,7 @@ The first transients of the sequencer's cells on the switched rail raised REPLIC
 
 ## CI took 125 minutes on eight cores (open)
 
-`bash .ci/run` on a clean clone of commit 6ad628a took 7516 s on this eight-core machine, against CI's 120 minutes and the 47 minutes of the earlier run of commit c8c18ea, and signoff/culvet.toml ended in SIGNOFF FAIL because ten runs of the tc and wakeup benches (ss_cold and six of the tt mismatch samples) stopped at signoff's 30-minute limit for one bench run. The spec check alone held 800 minutes of bench runs. About 40 of them are trim searches of 32 temperature sweeps on the extracted core, each taking 16 to over 30 minutes with all cores busy, and a single sweep at ss_cold ran 12,772 Newton iterations for its 15 points, with gmin stepping at several of them. The sequencer's pd and seqpower runs, with their faults, add about 25 minutes of bench runs, and its routed netlist 2 minutes of flow before the sign-off. The tc and wakeup benches now have 60 minutes for one run, which removes the time-outs but not the length of the run; a shorter trim search or faster DC convergence is still needed.
+`bash .ci/run` on a clean clone of commit 6ad628a took 7516 s on this eight-core machine, against CI's 120 minutes and the 47 minutes of the earlier run of commit c8c18ea, and signoff/culvet.toml ended in SIGNOFF FAIL because ten runs of the tc and wakeup benches (ss_cold and six of the tt mismatch samples) stopped at signoff's 30-minute limit for one bench run. The spec check alone held 800 minutes of bench runs. About 40 of them are trim searches of 32 temperature sweeps on the extracted core, each taking 16 to over 30 minutes with all cores busy, and a single sweep at ss_cold ran 12,772 Newton iterations for its 15 points, with gmin stepping at several of them. The machine does not scale to eight such runs: a copy of the tc deck of that run, cut to its first two sweeps, took 51 s alone and 92 to 103 s with eight copies side by side, and its second sweep 14 s alone against about 45 s. The sequencer's pd and seqpower runs, with their faults, add about 25 minutes of bench runs, and its routed netlist 2 minutes of flow before the sign-off. The tc and wakeup benches now have 60 minutes for one run, which removes the time-outs but not the length of the run; a shorter trim search or faster DC convergence is still needed.
 
 ## Deep n-well leakage dragged the loop to zero current
 
