@@ -27,4 +27,3 @@ rtl-check:
 
 clean-rtl:
 	rm -rf $(RTL_BUILD)
-

@@ -14,6 +14,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.common.culvet_bench import logical_lines  # noqa: E402
+
 TOP = "culvet_seq"
 SUBCIRCUIT = "culvet_seq_cells"
 
@@ -31,9 +35,9 @@ class NetlistError(Exception):
 
 
 def kit_cells(text):
-    """Port lists and full text of each .subckt of the kit's SPICE file."""
+    """Port lists and full text of each .subckt of the kit's SPICE file, + continuations joined."""
     cells, current, lines = {}, None, []
-    for line in text.splitlines():
+    for line in logical_lines(text):
         words = line.split()
         if not words:
             continue

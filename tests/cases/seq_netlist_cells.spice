@@ -3,7 +3,8 @@
 X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
-.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI
++ LO
 R0 VPWR HI sky130_fd_pr__res_generic_po w=480000u l=45000u
 R1 LO VGND sky130_fd_pr__res_generic_po w=480000u l=45000u
 .ends
