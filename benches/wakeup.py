@@ -110,7 +110,7 @@ def search_codes(corner):
 def points_at(corner, codes):
     """The DC points alone, at codes that the run sets."""
     body = bench.dc_circuit(corner.vdd, corner.vccd, *codes)
-    control = f"save {' '.join(DC_COLUMNS)}\n" + operating_points(corner)
+    control = f"{bench.DC_OPTIONS}\nsave {' '.join(DC_COLUMNS)}\n" + operating_points(corner)
     bench.run(corner, "wakeup_dc", bench.deck("Culvet wake-up DC points at fixed codes", corner, body, control))
 
 

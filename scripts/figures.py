@@ -23,7 +23,7 @@ from measure.settle import first_rise  # noqa: E402
 OUT = ROOT / "doc/figures"
 DATASHEET = ROOT / "doc/datasheet.md"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-TABLE_TEMPERATURE = 25.0
+TABLE_TEMPERATURE = bench.TABLE_TEMPERATURE
 SWEEP_COLUMNS = ["temp-sweep", "v(vref1)", "v(vref2)", bench.SUPPLY_CURRENT, *bench.TRIM_LEVELS]
 
 # Electrical characteristics: row, parameter, condition, what was simulated
@@ -196,6 +196,11 @@ def sweep(folder, array, code):
     return {name: column[order] for name, column in columns.items()}
 
 
+def table_point(folder, array, code):
+    """The trim search's point of one code at the trim table's temperature."""
+    return bench.table(folder / bench.table_file(array, code), SWEEP_COLUMNS)
+
+
 def at_temperature(columns, name, temperature):
     hits = np.flatnonzero(np.isclose(columns["temp-sweep"], temperature))
     if len(hits) != 1:
@@ -208,9 +213,9 @@ def trim_table(run):
     lines = [TRIM_START, "| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
     folders = {corner: tc_folder(run, corner) for corner in CORNERS}
     for code in bench.CODES:
-        first = [at_temperature(sweep(folders[corner], 1, code), "v(vref1)", TABLE_TEMPERATURE) * 1e3
+        first = [at_temperature(table_point(folders[corner], 1, code), "v(vref1)", TABLE_TEMPERATURE) * 1e3
                  for corner in CORNERS]
-        second = [at_temperature(sweep(folders[corner], 2, code), "v(vref2)", TABLE_TEMPERATURE) * 1e3
+        second = [at_temperature(table_point(folders[corner], 2, code), "v(vref2)", TABLE_TEMPERATURE) * 1e3
                   for corner in CORNERS]
         lines.append(f"| {code} | " + " | ".join(f"{value:.1f}" for value in first + second) + " |")
     best = {corner: (int(printed(folders[corner], "trim1_code")), int(printed(folders[corner], "trim2_code")))

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -32,15 +33,22 @@ def trim_columns(code1, code2, rows):
     return columns
 
 
-def write_search(folder, array, slope_ppm, other_code, current=5e-9):
-    """Temperature sweeps whose output has the TC slope_ppm(code), centred on 35 C."""
-    temp = bench.TEMPERATURES
+def write_search(folder, array, slope_ppm, other_code, current=5e-9, candidates=None):
+    """The files of a search whose output has the TC slope_ppm(code), centred on 35 C: the scan of
+    every code, and whole sweeps of the candidates (by default the codes of least |slope|, lower first)."""
+    if candidates is None:
+        candidates = sorted(bench.CODES, key=lambda code: (abs(slope_ppm(code)), code))[:bench.CANDIDATES]
+    codes_of = (lambda code: (code, other_code)) if array == 1 else (lambda code: (other_code, code))
     for code in bench.CODES:
-        ramp = 1 + slope_ppm(code) * 1e-6 * (temp - 35)
-        codes = (code, other_code) if array == 1 else (other_code, code)
-        columns = {"temp-sweep": temp, "v(vref1)": 0.28 * ramp, "v(vref2)": 0.58 * ramp,
-                   "i(vdd)": np.full(len(temp), -current)}
-        write_table(Path(folder) / bench.sweep_file(array, code), columns | trim_columns(*codes, len(temp)))
+        files = [(bench.scan_file(array, code), np.array(bench.SCAN_TEMPERATURES)),
+                 (bench.table_file(array, code), np.array([bench.TABLE_TEMPERATURE]))]
+        if code in candidates:
+            files.append((bench.sweep_file(array, code), bench.TEMPERATURES))
+        for name, temp in files:
+            ramp = 1 + slope_ppm(code) * 1e-6 * (temp - 35)
+            columns = {"temp-sweep": temp, "v(vref1)": 0.28 * ramp, "v(vref2)": 0.58 * ramp,
+                       "i(vdd)": np.full(len(temp), -current)}
+            write_table(Path(folder) / name, columns | trim_columns(*codes_of(code), len(temp)))
 
 
 # Trim codes
@@ -252,9 +260,11 @@ def test_search_finds_flattest_code(tmp_path, best, sign):
     write_search(tmp_path, 1, lambda code: sign * (20 * (code - best) + 3), bench.DEFAULT_CODE)
     found = bench.read_search(tmp_path, 1, "vref1", VCCD, bench.DEFAULT_CODE)
     assert found.code == best
+    assert sorted(found.tc_ppm) == [best - 1, best, best + 1]
     assert found.tc_ppm[best] == pytest.approx(3, rel=1e-6)
     assert found.tc_ppm[best + 1] == pytest.approx(23, rel=1e-6)
     assert found.tc_ppm[best - 1] == pytest.approx(17, rel=1e-6)
+    assert found.change[best + 2] == pytest.approx(43e-6 * 70, rel=1e-3)
 
 
 def test_search_of_second_array_reads_vref2(tmp_path):
@@ -264,16 +274,42 @@ def test_search_of_second_array_reads_vref2(tmp_path):
     assert found.tc_ppm[9] == pytest.approx(5, rel=1e-6)
 
 
-def test_search_rejects_missing_sweep(tmp_path):
+def test_search_picks_by_box_tc_among_candidates(tmp_path):
+    # the three swept codes need not be in the order of their TC
+    write_search(tmp_path, 1, lambda code: 10 * (code - 7) + 4, 8, candidates=(6, 7, 8))
+    assert bench.read_search(tmp_path, 1, "vref1", VCCD, 8).code == 7
+
+
+def test_search_rejects_missing_scan(tmp_path):
     write_search(tmp_path, 1, lambda code: code + 1, 8)
-    (tmp_path / bench.sweep_file(1, 7)).unlink()
+    (tmp_path / bench.scan_file(1, 7)).unlink()
     with pytest.raises(BenchError, match="no such file"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_missing_table_point(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    (tmp_path / bench.table_file(1, 12)).unlink()
+    with pytest.raises(BenchError, match="no such file"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_missing_candidate(tmp_path):
+    write_search(tmp_path, 1, lambda code: 10 * (code - 6), 8)
+    (tmp_path / bench.sweep_file(1, 5)).unlink()
+    with pytest.raises(BenchError, match="2 whole sweeps of TRIM1, not 3"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_wrong_candidates(tmp_path):
+    write_search(tmp_path, 1, lambda code: 10 * (code - 6), 8, candidates=(6, 7, 8))
+    with pytest.raises(BenchError, match="code 5 changes less"):
         bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
 
 
 def test_search_rejects_garbled_sweep(tmp_path):
     write_search(tmp_path, 1, lambda code: code + 1, 8)
-    path = tmp_path / bench.sweep_file(1, 4)
+    path = tmp_path / bench.sweep_file(1, 0)
     path.write_text(path.read_text() + " Warning: singular matrix\n")
     with pytest.raises(BenchError, match="fields"):
         bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
@@ -288,7 +324,7 @@ def test_search_rejects_zero_state(tmp_path):
 
 def test_search_rejects_wrong_code(tmp_path):
     write_search(tmp_path, 1, lambda code: code + 1, 8)
-    (tmp_path / bench.sweep_file(1, 3)).write_text((tmp_path / bench.sweep_file(1, 5)).read_text())
+    (tmp_path / bench.scan_file(1, 3)).write_text((tmp_path / bench.scan_file(1, 5)).read_text())
     with pytest.raises(BenchError, match="TRIM1 is 5, not 3"):
         bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
 
@@ -303,7 +339,15 @@ def test_search_rejects_short_sweep(tmp_path):
     write_search(tmp_path, 1, lambda code: code + 1, 8)
     path = tmp_path / bench.sweep_file(1, 0)
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    with pytest.raises(BenchError, match="0 to 70 C"):
+    with pytest.raises(BenchError, match="0 to 70 C in 5 C steps"):
+        bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
+
+
+def test_search_rejects_scan_off_its_temperatures(tmp_path):
+    write_search(tmp_path, 1, lambda code: code + 1, 8)
+    path = tmp_path / bench.scan_file(1, 9)
+    path.write_text(path.read_text().replace("7.000000000000e+01", "6.500000000000e+01"))
+    with pytest.raises(BenchError, match="0 C and 70 C"):
         bench.read_search(tmp_path, 1, "vref1", VCCD, 8)
 
 
@@ -484,7 +528,7 @@ def test_room_point_missing_file_fails(tmp_path):
 
 def test_search_reads_falling_sweeps(tmp_path):
     write_search(tmp_path, 1, lambda code: 40 * (code - 6), bench.DEFAULT_CODE)
-    for code in range(1, 16, 2):
+    for code in (5, 7):
         path = tmp_path / bench.sweep_file(1, code)
         lines = path.read_text().splitlines()
         path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
@@ -493,8 +537,36 @@ def test_search_reads_falling_sweeps(tmp_path):
     assert found.tc_ppm[7] == pytest.approx(found.tc_ppm[5], rel=1e-6)
 
 
-def test_search_sweeps_alternate_direction():
-    sweeps = [line for line in bench.search_control(VCCD).splitlines() if line.startswith("dc temp")]
-    assert sweeps[0] == "dc temp 0 70 5"
-    assert sweeps[1] == "dc temp 70 0 -5"
-    assert len(sweeps) == 32
+def test_search_control_points():
+    lines = [line.strip() for line in bench.search_control(VCCD).splitlines()]
+    assert lines.count("dc temp 0 70 70") == 32
+    assert lines.count("dc temp 25 25 1") == 32
+    assert lines.count("dc temp 0 70 5") == 2
+    assert lines.count(f"while const.rank < {bench.CANDIDATES}") == 2
+
+
+def mock_search_deck(best1, best2):
+    """A deck whose outputs are sources with a TC linear in the code, for the search's control lines."""
+    code = {array: "(" + " + ".join(f"{1 << bit}*v(t{array}_{bit})/{VCCD:g}" for bit in range(4)) + ")"
+            for array in (1, 2)}
+    lines = ["* mock trim search", f"vdd vdd 0 {VCCD:g}", "rload vdd 0 1e8",
+             *bench.held_codes(VCCD),
+             f"bv1 vref1 0 V = 0.28*(1 + ({code[1]} - {best1})*2e-5*(temper - 35) + 1e-7*(temper - 35)**2)",
+             f"bv2 vref2 0 V = 0.58*(1 + ({code[2]} - {best2})*2e-5*(temper - 35) + 3e-6*{code[1]})",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             bench.search_control(VCCD), bench.room_control(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("best1, best2", [(5.3, 10.6), (0.2, 14.9), (8.0, 7.6)])
+def test_search_control_runs_in_ngspice(tmp_path, best1, best2):
+    (tmp_path / "mock.sp").write_text(mock_search_deck(best1, best2))
+    done = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0
+    printed = done.stdout + done.stderr
+    assert not bench.NGSPICE_FAILURE.search(printed), printed
+    first = bench.read_search(tmp_path, 1, "vref1", VCCD, bench.DEFAULT_CODE)
+    second = bench.read_search(tmp_path, 2, "vref2", VCCD, first.code)
+    assert first.code == round(best1)
+    assert second.code == round(best2)
+    bench.room_point(tmp_path, VCCD, (first.code, second.code))

@@ -22,8 +22,14 @@ TEMPERATURES = np.arange(0.0, 71.0, 5.0)
 SEARCH_VDD = 1.8
 CODES = range(16)
 
-# Sweeps run nearest the default code first, so that ngspice breaks a tie
-# between two codes the same way as best_code.
+# The code scan reads every code at the two ends of the range and at the
+# temperature of the datasheet's trim table; the codes with the least change
+# from end to end get the whole sweep.
+SCAN_TEMPERATURES = (TEMPERATURES[0], TEMPERATURES[-1])
+TABLE_TEMPERATURE = 25.0
+CANDIDATES = 3
+
+# Codes nearest the default come first, as best_code breaks ties.
 SEARCH_ORDER = sorted(CODES, key=lambda code: (abs(code - DEFAULT_CODE), code))
 
 # operating point checks
@@ -261,7 +267,18 @@ def set_trim(array, code, vccd):
 
 
 def sweep_file(array, code):
+    """The whole temperature sweep of a candidate code."""
     return f"trim{array}_{code:02d}.txt"
+
+
+def scan_file(array, code):
+    """The code scan's points at 0 and 70 C."""
+    return f"trim{array}_{code:02d}_ends.txt"
+
+
+def table_file(array, code):
+    """The code scan's point at the trim table's temperature."""
+    return f"trim{array}_{code:02d}_table.txt"
 
 
 def temperature_sweep(grid, rising):
@@ -270,36 +287,79 @@ def temperature_sweep(grid, rising):
     return f"dc temp {low:g} {high:g} {step:g}" if rising else f"dc temp {high:g} {low:g} {-step:g}"
 
 
+# The trim search and the wakeup bench's DC points set a shunt of 1 fS from
+# every node to ground, the size of gmin. Without it the gmin stepping of a
+# fresh operating point got down to 1e-15 S and then failed at the last step
+# to none, and some points at ss_cold went on to ngspice's transient fallback;
+# with it that step is the one that converged. It moved VREF1 by 7 uV at ss,
+# 0 C, less than two paths of the solver differ by.
+DC_OPTIONS = "option rshunt=1e15"
+
+
 def search_control(vccd, arrays=(1, 2), keep=()):
-    """Control lines of the trim search, one temperature sweep for each code.
+    """Control lines of the trim search: a scan of every code, then whole sweeps of the candidates.
 
     TRIM1 is searched with TRIM2 at the default code, then TRIM2 at the best
-    TRIM1 code. The run can't wait for Python in between, so ngspice ranks the
-    sweeps itself by the spread of the output over its mean, and leaves each
-    array at its winner. Every sweep records the code that it ran with, and
-    read_search holds the carried code to best_code.
+    TRIM1 code. The signoff runs put ngspice in HSPICE mode, where every point
+    of a DC sweep is a new operating point from the junction voltages up, so
+    the search pays by the point. The scan takes each code at 0 and 70 C and
+    at the trim table's temperature; the CANDIDATES codes with the least
+    change of the output from 0 to 70 C are then swept over the whole range
+    in 5 C steps, and the one with the least spread over its mean wins. In 50
+    searches of one array with sweeps of all 16 codes, the code that they chose
+    was always first or second by that change.
+    The run can't wait for Python in between, so ngspice ranks the codes
+    itself and leaves each array at its winner. Every analysis records the
+    code that it ran with, and read_search holds the carried code to its own
+    reading of the files.
     """
     columns = " ".join(["v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
-    lines = [f"save {' '.join(dict.fromkeys(columns.split() + list(keep)))}"]
-
-    # Each sweep starts at the temperature where the last one ended. With the
-    # extracted core at ss_cold, a jump from 70 back to 0 C left the first
-    # operating point to ngspice's transient fallback.
-    rising = True
+    lines = [DC_OPTIONS, f"save {' '.join(dict.fromkeys(columns.split() + list(keep)))}"]
+    low, high = SCAN_TEMPERATURES
     for array, output in zip(arrays, ("vref1", "vref2")):
-        lines += ["setplot const", f"let spread{array} = 1e30",
-                  *(f"let pick{array}_{bit} = 0" for bit in range(4))]
-        for code in SEARCH_ORDER:
-            sweep = temperature_sweep(TEMPERATURES, rising)
-            rising = not rising
-            lines += ["", *set_trim(array, code, vccd), sweep,
-                      f"wrdata {sweep_file(array, code)} {columns}",
-                      f"let spread = (vecmax(v({output})) - vecmin(v({output}))) / mean(v({output}))",
-                      f"if spread < const.spread{array}",
-                      f"  let const.spread{array} = spread",
-                      *(f"  let const.pick{array}_{bit} = {level * vccd:g}"
-                        for bit, level in enumerate(code_bits(code))),
-                      "end"]
+        # scan: the change from 0 to 70 C of every code, relative to its mean
+        lines += ["setplot const", f"let change{array} = vector({len(CODES)})"]
+        for code in CODES:
+            lines += ["", *set_trim(array, code, vccd),
+                      f"dc temp {low:g} {high:g} {high - low:g}",
+                      f"wrdata {scan_file(array, code)} {columns}",
+                      f"let const.change{array}[{code}] = abs(v({output})[1] - v({output})[0]) / mean(v({output}))",
+                      f"dc temp {TABLE_TEMPERATURE:g} {TABLE_TEMPERATURE:g} 1",
+                      f"wrdata {table_file(array, code)} {columns}"]
+
+        # candidates in order of their change, lower code first on a tie
+        lines += ["", "setplot const", f"let spread{array} = 1e30",
+                  *(f"let pick{array}_{bit} = 0" for bit in range(4)),
+                  *(f"let level{bit} = 0" for bit in range(4)),
+                  "let rank = 0", "let least = 0", "let code = 0", "let at = 0",
+                  f"while const.rank < {CANDIDATES}",
+                  "  let const.least = 1e30",
+                  "  let const.code = 0",
+                  f"  while const.code < {len(CODES)}",
+                  f"    if const.change{array}[const.code] < const.least",
+                  f"      let const.least = const.change{array}[const.code]",
+                  "      let const.at = const.code",
+                  "    end",
+                  "    let const.code = const.code + 1",
+                  "  end",
+                  f"  let const.change{array}[const.at] = 1e30",
+                  *(f"  let const.level{bit} = {vccd:g} * (floor(const.at / {1 << bit}) - 2 * floor(const.at / {2 << bit}))"
+                    for bit in range(4)),
+                  *(f"  alter vt{array}_{bit} dc=$&const.level{bit}" for bit in range(4)),
+                  "  set code = \"$&const.at\"",
+                  "  set pad = \"\"",
+                  "  if const.at < 10",
+                  "    set pad = \"0\"",
+                  "  end",
+                  f"  {temperature_sweep(TEMPERATURES, True)}",
+                  f"  wrdata trim{array}_{{$pad}}{{$code}}.txt {columns}",
+                  f"  let spread = (vecmax(v({output})) - vecmin(v({output}))) / mean(v({output}))",
+                  f"  if spread < const.spread{array}",
+                  f"    let const.spread{array} = spread",
+                  *(f"    let const.pick{array}_{bit} = const.level{bit}" for bit in range(4)),
+                  "  end",
+                  "  let const.rank = const.rank + 1",
+                  "end"]
         lines += [""] + [f"alter vt{array}_{bit} dc=$&const.pick{array}_{bit}" for bit in range(4)]
     return "\n".join(lines)
 
@@ -374,30 +434,62 @@ def check_running(current, vref1, least_current, where, vref2=None, most_current
 class Search:
     code: int
     tc_ppm: dict
+    change: dict
+
+
+# Two changes closer than this count as equal when the candidates are checked.
+CHANGE_TOLERANCE = 1e-6
+
+
+def search_table(folder, name, array, vccd, codes, temperatures):
+    """One table of the search, sorted by temperature and checked to cover the given temperatures,
+    to hold the given codes and to sit at the live operating point."""
+    path = Path(folder) / name
+    columns = table(path, ["temp-sweep", "v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
+    order = np.argsort(columns["temp-sweep"], kind="stable")
+    columns = {key: values[order] for key, values in columns.items()}
+    if len(columns["temp-sweep"]) != len(temperatures) or not np.allclose(columns["temp-sweep"], temperatures):
+        span = (f"{temperatures[0]:g} to {temperatures[-1]:g} C in {temperatures[1] - temperatures[0]:g} C steps"
+                if len(temperatures) > 2 else " and ".join(f"{t:g} C" for t in temperatures))
+        raise BenchError(f"{path}: the analysis does not cover {span}")
+    for held, code in zip((array, 3 - array), codes):
+        if trim_code(columns, held, vccd) != code:
+            raise BenchError(f"{path}: TRIM{held} is {trim_code(columns, held, vccd)}, not {code}")
+    check_running(-columns[SUPPLY_CURRENT], columns["v(vref1)"], SWEEP_LEAST_CURRENT, path.name,
+                  vref2=columns["v(vref2)"], most_current=MOST_CORE_CURRENT)
+    return columns
 
 
 def read_search(folder, array, output, vccd, other_code):
-    """Box-method TC of one output for every code of one array, and the best code."""
-    other = 3 - array
-    figures = {}
+    """The scan of one array, the box-method TC of its candidates, and the best code.
+
+    The candidates are the codes whose whole sweep the run wrote; they must be
+    the CANDIDATES codes with the least change from 0 to 70 C in the scan.
+    """
+    change = {}
     for code in CODES:
-        path = Path(folder) / sweep_file(array, code)
-        columns = table(path, ["temp-sweep", "v(vref1)", "v(vref2)", SUPPLY_CURRENT, *TRIM_LEVELS])
-        order = np.argsort(columns["temp-sweep"], kind="stable")
-        columns = {name: values[order] for name, values in columns.items()}
-        if len(columns["temp-sweep"]) != len(TEMPERATURES) or not np.allclose(columns["temp-sweep"], TEMPERATURES):
-            raise BenchError(f"{path}: the sweep does not cover 0 to 70 C in 5 C steps")
-        if trim_code(columns, array, vccd) != code:
-            raise BenchError(f"{path}: TRIM{array} is {trim_code(columns, array, vccd)}, not {code}")
-        if trim_code(columns, other, vccd) != other_code:
-            raise BenchError(f"{path}: TRIM{other} is {trim_code(columns, other, vccd)}, not {other_code}")
-        check_running(-columns[SUPPLY_CURRENT], columns["v(vref1)"], SWEEP_LEAST_CURRENT, path.name,
-                      vref2=columns["v(vref2)"], most_current=MOST_CORE_CURRENT)
+        ends = search_table(folder, scan_file(array, code), array, vccd, (code, other_code), SCAN_TEMPERATURES)
+        search_table(folder, table_file(array, code), array, vccd, (code, other_code), (TABLE_TEMPERATURE,))
+        values = ends[f"v({output})"]
+        change[code] = abs(values[-1] - values[0]) / np.mean(values)
+
+    candidates = [code for code in CODES if (Path(folder) / sweep_file(array, code)).is_file()]
+    if len(candidates) != CANDIDATES:
+        raise BenchError(f"{folder}: {len(candidates)} whole sweeps of TRIM{array}, not {CANDIDATES}")
+    largest = max(change[code] for code in candidates)
+    passed = [code for code in CODES if code not in candidates and change[code] < largest * (1 - CHANGE_TOLERANCE)]
+    if passed:
+        raise BenchError(f"{folder}: TRIM{array} code {passed[0]} changes less from 0 to 70 C than the swept "
+                         f"codes {candidates}")
+
+    figures = {}
+    for code in candidates:
+        columns = search_table(folder, sweep_file(array, code), array, vccd, (code, other_code), TEMPERATURES)
         try:
             figures[code] = box_tc_ppm(columns["temp-sweep"], columns[f"v({output})"])
         except ValueError as error:
-            raise BenchError(f"{path}: {error}") from None
-    return Search(best_code(figures), figures)
+            raise BenchError(f"{Path(folder) / sweep_file(array, code)}: {error}") from None
+    return Search(best_code(figures), figures, change)
 
 
 ROOM = 27.0

@@ -172,9 +172,17 @@ The first version of that receiver had a minimum-length PMOS, which is off with 
 
 The first transients of the sequencer's cells on the switched rail raised REPLICA_EN on a falling CLK edge, half a period early, at ss_cold and ff_hot. The run took steps of 6 to 10 ns across the 20 ns CLK edge of the other benches, so the master and slave latches of a flip-flop settled within one step, and the first synchroniser stage took its input on the falling edge. Tighter truncation control (trtol = 1) and Gear integration gave the same result, and a 5 ns step limit had not finished 30 us after four minutes. With 1 ns CLK edges, as from a host's clock buffer, the steps stay short through each edge and the first kick falls on the third rising edge after PD falls at every corner, so the seqpower bench drives CLK that way.
 
-## CI took 125 minutes on eight cores (open)
+## The trim search paid a new operating point for every point of its sweeps
 
-`bash .ci/run` on a clean clone of commit 6ad628a took 7516 s on this eight-core machine, against CI's 120 minutes and the 47 minutes of the earlier run of commit c8c18ea, and signoff/culvet.toml ended in SIGNOFF FAIL because ten runs of the tc and wakeup benches (ss_cold and six of the tt mismatch samples) stopped at signoff's 30-minute limit for one bench run. The spec check alone held 800 minutes of bench runs. About 40 of them are trim searches of 32 temperature sweeps on the extracted core, each taking 16 to over 30 minutes with all cores busy, and a single sweep at ss_cold ran 12,772 Newton iterations for its 15 points, with gmin stepping at several of them. The machine does not scale to eight such runs: a copy of the tc deck of that run, cut to its first two sweeps, took 51 s alone and 92 to 103 s with eight copies side by side, and its second sweep 14 s alone against about 45 s. The sequencer's pd and seqpower runs, with their faults, add about 25 minutes of bench runs, and its routed netlist 2 minutes of flow before the sign-off. The tc and wakeup benches now have 60 minutes for one run, which removes the time-outs but not the length of the run; a shorter trim search or faster DC convergence is still needed.
+`bash .ci/run` on a clean clone of commit 6ad628a took 7516 s on this eight-core machine, against CI's 120 minutes, and signoff/culvet.toml ended in SIGNOFF FAIL because ten runs of the tc and wakeup benches stopped at signoff's 30-minute limit for one bench run. Its spec check held 800 minutes of bench runs, about 700 of them in the trim searches of the tc, wakeup and line benches, each then 32 temperature sweeps of 15 points. A single sweep at ss_cold ran 12,772 Newton iterations, with gmin stepping at most of its points.
+
+The cause is ngspice's HSPICE compatibility mode, which the sign-off runs select. In that mode every point of a DC sweep is solved as a new operating point from the junction voltages up, not from the point before: three points 0.001 C apart at ss, 0 C cost 7,669 iterations in that mode and 176 without it. So the search paid 480 fresh operating points, and at ss_cold most of them went through dynamic gmin stepping, which reached 1e-15 S and then failed at the last step to no shunt, and on to true gmin stepping. The replica, off during the search, makes these points hard: with culvet_boost and its start-up removed, the same operating point converged in 64 iterations.
+
+The search now scans every code at 0 and 70 C and at the trim table's 25 C, and sweeps over the whole range only the three codes whose output changes least from 0 to 70 C; the one of them with the least box-method spread wins, as before. In the 50 searches of one array that the 6ad628a sign-off finished with all 16 sweeps (tc, wakeup and line, at the three corners and in the mismatch samples at tt), the code chosen from the sweeps of all 16 codes was always first or second by that change. A two-array search is now 186 points instead of 480, and the tc run at ss_cold took 6 minutes alone (`signoff sim signoff/culvet.toml tc --corner ss_cold --samples 0`), with the same codes 8/8 and 72.9 and 70.8 ppm/C against 73.0 and 70.8 before.
+
+The first run of the new search at ss_cold fell back to ngspice's transient operating point at two of its points, which the bench rejects. The search and the wakeup bench's DC points now set rshunt to 1e15, a shunt of 1 fS from every node to ground, the size of gmin: the dynamic gmin stepping then ends on the step that converged, and the run finished without a fallback. It moved VREF1 by 7 uV at ss, 0 C. Iteration limits of 100 and 50 instead of 500 made some points cheaper but sent others to the transient fallback and one to a wrong state (VREF1 at 318 mV), so the limits stay at 500.
+
+The DC solution itself depends on the solver's path: two paths to the same point at ss, 0 C gave VREF1 values up to 0.22 mV apart at ngspice's default tolerances, about 1 ppm/C on a box-method TC near 73 ppm/C, and enough to swap two neighbouring codes in the scan's order. That is why three codes and not one get the whole sweep.
 
 ## Deep n-well leakage dragged the loop to zero current
 
