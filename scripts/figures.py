@@ -138,7 +138,10 @@ def printed_figure(run, spec, corner):
 
 
 def electrical_table(run, values, specs, commit):
-    lines = [ELECTRICAL_START, f"Figures from `signoff run signoff/culvet.toml` on commit {commit}.", "",
+    lines = [ELECTRICAL_START,
+             f"Figures from `signoff run signoff/culvet.toml` on commit {commit}. The power-down rows cover VDD and "
+             "VCCD together, with the routed sequencer simulated on the kit's transistor netlists of its cells, "
+             "not from Liberty.", "",
              "| Parameter | Condition | Limit | tt | ss_cold | ff_hot | Unit | Simulated |",
              "|---|---|---|---|---|---|---|---|"]
     for row, parameter, condition, source in ELECTRICAL:

@@ -31,23 +31,24 @@ VREF1 is the gate-source difference of a thick-oxide and a thin-oxide NMOS carry
 
 ## Results
 
-Figures from `signoff run signoff/culvet.toml` on commit c8c18ea, run by .ci/run on a clean clone (SIGNOFF OPEN, 24 of 31 rows, planted faults 3 of 3; 47 minutes), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The power-down row comes from `signoff run signoff/culvet.toml` on commit 6ad628a by .ci/run on a clean clone, where the whole macro with PD high, from VDD and VCCD together and with the routed sequencer on the kit's transistor netlists, draws 0.374 nA at ff_hot (0.343 nA with VCCD at 1.6 V), of which the sequencer and its switch draw 0.043 nA. That run took 125 minutes on eight cores, more than the 120 that CI allows, and ten runs of the tc and wakeup benches stopped at signoff's 30-minute limit for one bench run, so it gives no complete table. The datasheet in doc/ has every row at every corner, the trim table and the curves.
+Figures from `signoff run signoff/culvet.toml` on commit a65f7a0, run by .ci/run on a clean clone (SIGNOFF OPEN, 32 of 38 items of the specification check, planted faults 4 of 4; 62 minutes on eight cores), with gmin at 1e-15. Every macro bench simulates the core (culvet_core, with both trim arrays and the kick legs) from its drawn and extracted layout and the start-up, power-down and replica blocks from their schematics. `signoff run signoff/culvet_core.toml` gives SIGNOFF PASS (DRC, LVS, extraction and the core's TC row). The power-down row covers the whole macro with PD high, from VDD and VCCD together, with the routed sequencer on the kit's transistor netlists of its cells, not from Liberty: 0.374 nA at ff_hot (0.343 nA with VCCD at 1.6 V), of which the sequencer and its switch draw 0.043 nA. The datasheet in doc/ has every row at every corner, the trim table and the curves.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | VREF1 TC, best TRIM1 code | at most 150 ppm/C | 122.2 ppm/C | tt |
 | VREF2 TC, best TRIM2 code | at most 150 ppm/C | 121.7 ppm/C | tt |
-| VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.47 % | tt |
+| VREF1 sigma/mean before trim, 30 samples | at most 2.5 % | 0.48 % | tt |
 | VREF1 line sensitivity, 1.5 to 1.95 V | at most 0.5 %/V | 0.189 %/V | ss_cold |
 | Supply current, codes 15/15, clock stopped | at most 25 nA | 21.8 nA | tt |
-| Power-down current, VDD and VCCD, sequencer's cells on transistors | at most 2 nA | 0.374 nA (run of commit 6ad628a) | ff_hot |
-| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 us at tt and ff_hot, 704 us at ss_cold | |
+| Power-down current, VDD and VCCD, sequencer's cells on transistors | at most 2 nA | 0.374 nA | ff_hot |
+| VREF1 TC after trim, 10 mismatch samples | at most 150 ppm/C | 126.2 ppm/C | tt |
+| Wake-up, PD falling to settled and VREF_RDY | at most 500 us | 448 us at tt and ff_hot, 702 us at ss_cold | |
 | Model against transistors, VREF1, 0 to 70 C | at most 0.5 mV | 0.16 mV | ff_hot |
 | Sequencer testbench and reset test | no failure, no unknown output | 0 and 0 | Icarus |
 | Sequencer setup and hold slack, routing | at least 0 ns, no violation | 4.2 ns, 0.16 ns, 0 | sky130hd, slow and fast |
 | Drawn core alone | | 114.2 by 106.5 um, 12,155 um2 | |
 
-The wake-up still misses at ss_cold, where VREF1 ends the boost about 1 % below final and then follows the core's slow mode; at tt and ff_hot it meets with 260 to 330 us of margin, the kick releases within 48 us of PD falling everywhere, and the headroom canary no longer blocks the wake-up at ff, 70 C and 1.5 V. The design notes in doc/ give the analysis, the sizing sweep and the attempts. Every open item is listed with its reason in `signoff/pending`, which CI prints.
+The wake-up still misses at ss_cold, where VREF1 ends the boost about 1 % below final and then follows the core's slow mode; at tt and ff_hot it meets with 261 to 332 us of margin, two of ten mismatch samples at tt raise VREF_RDY 20 and 68 us before VREF2 settles, the kick releases within 48 us of PD falling everywhere, and the headroom canary no longer blocks the wake-up at ff, 70 C and 1.5 V. The design notes in doc/ give the analysis, the sizing sweep and the attempts. Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -184,6 +184,8 @@ The first run of the new search at ss_cold fell back to ngspice's transient oper
 
 The DC solution itself depends on the solver's path: two paths to the same point at ss, 0 C gave VREF1 values up to 0.22 mV apart at ngspice's default tolerances, about 1 ppm/C on a box-method TC near 73 ppm/C, and enough to swap two neighbouring codes in the scan's order. That is why three codes and not one get the whole sweep.
 
+`bash .ci/run` on a clean clone of commit a65f7a0 then took 3694 s (62 minutes) on eight cores, with 2759 s in the specification check and 769 s in the planted faults, and ended in SIGNOFF OPEN for culvet and SIGNOFF PASS for culvet_core. The TC search of mismatch sample 1 at tt, which had fallen back to the transient operating point before, gave 125.8 ppm/C, and the wakeup bench of that sample 263 us of margin.
+
 ## Deep n-well leakage dragged the loop to zero current
 
 The kit's deep n-well to substrate diode leaks about 28 pA at 70 C for a 900 um2 tub (tt). With the M4 tub's diode on VREF1, the wakeup bench's trim search at tt fell into the zero-current state at TRIM1 code 0 and 70 C, and the best-code TC at tt rose from 31 to 54 ppm/C. On VREF2 together with the p-well diode, the operating point would not converge. Magic extracts the tubs as plain capacitance (0.53 pF from VREF1 to VSS for the drawn 4,419 um2 M4 tub), so the extracted core carries their capacitance but not their leakage. The replica's junction diodes are in culvet_boost. The leakage of the core's tubs is not in any simulation and is listed as open.
